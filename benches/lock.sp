@@ -1,0 +1,23 @@
+clip_fll lock bench
+* ----------------------------------------------------------------------------
+* lock.sp    Lock from enable with VCTRL at ground, 10 MHz range
+* ----------------------------------------------------------------------------
+
+.param vsupply={vdd}
+.param range_2m5=0 coarse=32 fine=32 fine_next=32 fine_step_at=1
+.param enable_at=200n ripple_pp=0 ripple_hz=1meg ripple_delay=0
+
+.include benches/harness.spice
+.include circuits/clip_fll.spice
+.include build/phase_gen/fll_phase_gen.spice
+
+* EN is low until enable_at, which holds VCTRL at ground
+.ic v(xdut.vctrl)=0
+
+.control
+set num_threads=1
+save v(clk_out) v(xdut.vctrl)
+tran 1n 12u
+write lock.raw v(clk_out) v(xdut.vctrl)
+.endc
+.end

@@ -1,0 +1,32 @@
+clip_fll typ bench
+* ----------------------------------------------------------------------------
+* typ.sp    Whole loop near lock on both ranges, nominal code
+* ----------------------------------------------------------------------------
+
+.param vsupply={vdd}
+.param range_2m5=0 coarse=32 fine=32 fine_next=32 fine_step_at=1
+.param enable_at=1n ripple_pp=0 ripple_hz=1meg ripple_delay=0
+.param vctrl_start=0.8
+
+.include benches/harness.spice
+.include circuits/clip_fll.spice
+.include build/phase_gen/fll_phase_gen.spice
+
+* Start near lock, with the held samples at the divider ratio
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={vsupply/2} v(xdut.vrs)={vsupply/2}
+
+.control
+set num_threads=1
+save v(clk_out) i(vsupply)
+
+* 10 MHz range
+tran 1n 7u
+write typ_10m.raw v(clk_out) i(vsupply)
+
+* 2.5 MHz range
+alterparam range_2m5=1
+reset
+tran 1n 28u
+write typ_2m5.raw v(clk_out) i(vsupply)
+.endc
+.end

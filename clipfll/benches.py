@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------------
+# benches.py    Command benches that trim before they measure
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from clipfll import design, loop, meter, raw, trim
+
+SUPPLY_POINTS = (1.62, 1.8, 1.98)
+
+
+def worst_slope_pct_per_v(points):
+    """Largest |df/dV| between neighbouring (vdd, f) points, in % of f at the middle point per V."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise ValueError("a slope needs two supply points")
+    reference = points[len(points) // 2][1]
+    slopes = [abs((f2 - f1) / (v2 - v1)) / reference * 100
+              for (v1, f1), (v2, f2) in zip(points, points[1:])]
+    return max(slopes)
+
+
+def accuracy(args, header, netlist, workdir):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    target = design.TARGET_HZ[args.range_name]
+    best, steps, trimmed = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
+                                                    netlist, restore_tc=True)
+    run = loop.rerun(trimmed, vdd=vdd, temp=temp, name="corner")
+    result = loop.simulate(run, workdir, header, netlist, restore_tc=True)
+    signed = (result.frequency_hz / target - 1) * 100
+    print(f"trim_f_mhz = {best.frequency_hz / 1e6:.6f}")
+    print(f"trim_code = {best.code}")
+    print(f"f_mhz = {result.frequency_hz / 1e6:.6f}")
+    print(f"signed_err_pct = {signed:.4f}")
+    print(f"err_pct = {abs(signed):.4f}")
+
+
+def supply(args, header, netlist, workdir):
+    best, steps, trimmed = trim.trim_on_transistors("10M", workdir / "trim", header, netlist)
+    points = []
+    for vdd in SUPPLY_POINTS:
+        run = loop.rerun(trimmed, vdd=vdd, name=f"vdd_{vdd:.2f}".replace(".", "p"))
+        result = loop.simulate(run, workdir, header, netlist)
+        points.append((vdd, result.frequency_hz))
+        print(f"f_{run.name}_mhz = {result.frequency_hz / 1e6:.6f}")
+    print(f"trim_code = {best.code}")
+    print(f"sens_pct_per_v = {worst_slope_pct_per_v(points):.4f}")
+
+
+def _clock(name, signals=("v(clk_out)",)):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return raw.read(os.path.join(folder, name), list(signals))
+
+
+def _vdd(args):
+    return float(os.environ.get("SIGNOFF_VDD", args.vdd))
+
+
+def typ_post(args):
+    """Locked frequency and supply current on both ranges."""
+    vdd = _vdd(args)
+    for label in ("10m", "2m5"):
+        time, traces = _clock(f"typ_{label}.raw", ("v(clk_out)", "i(vsupply)"))
+        measured = meter.measure(time, traces["v(clk_out)"], vdd)
+        current = -meter.window_mean(time, traces["i(vsupply)"], measured)
+        print(f"f_{label}_mhz = {measured.frequency_hz / 1e6:.6f}")
+        print(f"idd_{label}_ua = {current * 1e6:.3f}")
+
+
+def ripple_post(args):
+    """Worse mean shift of two ripple phases against the clean run, over whole ripple periods."""
+    vdd = _vdd(args)
+    time, traces = _clock("ripple_clean.raw")
+    clean = meter.measure(time, traces["v(clk_out)"], vdd, args.window)
+    shifts = []
+    for label in ("phase0", "phase180"):
+        time, traces = _clock(f"ripple_{label}.raw")
+        rippled = meter.measure_from(time, traces["v(clk_out)"], vdd, clean.window_start_s, args.window)
+        shift = (rippled.frequency_hz / clean.frequency_hz - 1) * 100
+        shifts.append(shift)
+        print(f"signed_shift_{label}_pct = {shift:.4f}")
+    print(f"f_clean_mhz = {clean.frequency_hz / 1e6:.6f}")
+    print(f"shift_pct = {max(abs(shift) for shift in shifts):.4f}")
+
+
+def lock_post(args):
+    """Final frequency and the time from EN until every period stays within tolerance of it."""
+    vdd = _vdd(args)
+    time, traces = _clock("lock.raw")
+    final = meter.measure(time, traces["v(clk_out)"], vdd)
+    settled = meter.lock_time(final.edges_s, final.period_s, args.tolerance, args.enable_at)
+    print(f"f_10m_mhz = {final.frequency_hz / 1e6:.6f}")
+    print(f"time_us = {settled * 1e6:.4f}")
+
+
+def step_response(edges, step_at, span=meter.SETTLE_SPAN, tail=16):
+    """Periods before and after a step at step_at, and the overshoot of the response in %."""
+    periods = np.diff(edges)
+    starts = edges[:-1]
+    before = periods[starts < step_at]
+    after = periods[starts >= step_at]
+    if len(before) < span + 1 or len(after) < tail + span:
+        raise meter.MeterError("too few periods on one side of the step")
+    if meter.settled_index(before[-(span + 1):], span) is None:
+        raise meter.MeterError("the loop had not settled before the step")
+    level_before = float(before[-span:].mean())
+    level_after = float(after[-tail:].mean())
+    return level_before, level_after, meter.overshoot_pct(after, level_before, level_after)
+
+
+def stability_post(args):
+    vdd = _vdd(args)
+    for label, step_at in (("10m", args.step_10m), ("2m5", args.step_2m5)):
+        time, traces = _clock(f"stability_{label}.raw")
+        edges = meter.rising_edges(time, traces["v(clk_out)"], vdd / 2, meter.HYSTERESIS * vdd)
+        before, after, overshoot = step_response(edges, step_at)
+        print(f"step_{label}_pct = {(before / after - 1) * 100:.4f}")
+        print(f"overshoot_{label}_pct = {overshoot:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="clip-fll command benches")
+    commands = parser.add_subparsers(dest="bench", required=True)
+    accuracy_parser = commands.add_parser("accuracy")
+    accuracy_parser.add_argument("--range", dest="range_name", required=True,
+                                 choices=sorted(design.TARGET_HZ))
+    commands.add_parser("supply")
+    posts = {"typ-post": typ_post, "ripple-post": ripple_post, "lock-post": lock_post,
+             "stability-post": stability_post}
+    for name in posts:
+        post = commands.add_parser(name)
+        post.add_argument("--vdd", type=float, default=1.8)
+    commands.choices["ripple-post"].add_argument("--window", type=int, default=40)
+    commands.choices["lock-post"].add_argument("--tolerance", type=float, default=0.005)
+    commands.choices["lock-post"].add_argument("--enable-at", type=float, default=200e-9)
+    commands.choices["stability-post"].add_argument("--step-10m", type=float, default=3e-6)
+    commands.choices["stability-post"].add_argument("--step-2m5", type=float, default=12e-6)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench in posts:
+            posts[args.bench](args)
+            return 0
+        header, netlist, workdir = trim.signoff_paths()
+        {"accuracy": accuracy, "supply": supply}[args.bench](args, header, netlist, workdir)
+    except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------------
+# trim.py    Production C0 trim search
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from clipfll import design, loop
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+MAX_RUNS = 3
+GOOD_ENOUGH = 2e-4
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Step:
+    coarse: int
+    fine: int
+    frequency_hz: float
+
+    @property
+    def code(self):
+        return self.coarse * (design.CODE_MAX + 1) + self.fine
+
+
+def capacitance(coarse, fine):
+    return design.C_FIXED_F + coarse * design.C_COARSE_F + fine * design.C_FINE_F
+
+
+def code_for(target_f):
+    """Coarse and fine codes whose nominal capacitance is nearest target_f, fine kept mid-range."""
+    middle = (design.CODE_MAX + 1) // 2
+    coarse = round((target_f - design.C_FIXED_F - middle * design.C_FINE_F) / design.C_COARSE_F)
+    coarse = min(max(coarse, 0), design.CODE_MAX)
+    fine = round((target_f - design.C_FIXED_F - coarse * design.C_COARSE_F) / design.C_FINE_F)
+    return coarse, min(max(fine, 0), design.CODE_MAX)
+
+
+def predict(steps, target_hz):
+    """Capacitance for target_hz, from f proportional to 1/C (one step) or a line in 1/f (two)."""
+    last = steps[-1]
+    c_last = capacitance(last.coarse, last.fine)
+    if len(steps) == 1:
+        return c_last * last.frequency_hz / target_hz
+    before = steps[-2]
+    c_before = capacitance(before.coarse, before.fine)
+    slope_den = 1 / last.frequency_hz - 1 / before.frequency_hz
+    if c_last == c_before or slope_den == 0:
+        return c_last * last.frequency_hz / target_hz
+    slope = slope_den / (c_last - c_before)
+    return c_last + (1 / target_hz - 1 / last.frequency_hz) / slope
+
+
+def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE), runs=MAX_RUNS):
+    """Search the C0 code in at most runs calls of measure(coarse, fine) -> Hz."""
+    if runs < 1:
+        raise TrimError("the search needs at least one run")
+    steps = []
+    code = first
+    for _ in range(runs):
+        frequency = measure(*code)
+        if not frequency > 0:
+            raise TrimError(f"code {code} gave no frequency")
+        steps.append(Step(code[0], code[1], frequency))
+        if abs(frequency / target_hz - 1) < GOOD_ENOUGH:
+            break
+        code = code_for(predict(steps, target_hz))
+        if any((step.coarse, step.fine) == code for step in steps):
+            break
+    best = min(steps, key=lambda step: abs(step.frequency_hz / target_hz - 1))
+    return best, steps
+
+
+def error_pct(frequency_hz, target_hz):
+    return abs(frequency_hz / target_hz - 1) * 100
+
+
+def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False):
+    """The trim at 27 C and 1.8 V; returns the best step, all steps and the last loop result."""
+    results = {}
+    last = {"vctrl": None}
+
+    def measure(coarse, fine):
+        run = loop.Run(range_name=range_name, coarse=coarse, fine=fine, vdd=TRIM_VDD,
+                       temp=TRIM_TEMP, vctrl=last["vctrl"], name=f"trim{len(results) + 1}")
+        result = loop.simulate(run, workdir, header, netlist, restore_tc)
+        results[(coarse, fine)] = result
+        last["vctrl"] = result.vctrl_final
+        return result.frequency_hz
+
+    best, steps = search(measure, design.TARGET_HZ[range_name])
+    return best, steps, results[(best.coarse, best.fine)]
+
+
+def report(steps, target_hz, out):
+    out.write("run  coarse  fine  code   f_MHz       error_%\n")
+    for number, step in enumerate(steps, 1):
+        out.write(f"{number:<4} {step.coarse:<7} {step.fine:<5} {step.code:<6} "
+                  f"{step.frequency_hz / 1e6:<11.6f} {error_pct(step.frequency_hz, target_hz):.4f}\n")
+
+
+def signoff_paths():
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise SystemExit(f"trim: {missing.args[0]} is not set; run through signoff") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="C0 trim search on transistors at 27 C and 1.8 V")
+    parser.add_argument("--range", dest="range_name", required=True, choices=sorted(design.TARGET_HZ),
+                        help="10M or 2M5")
+    args = parser.parse_args(argv)
+    header, netlist, workdir = signoff_paths()
+    target = design.TARGET_HZ[args.range_name]
+    try:
+        best, steps, result = trim_on_transistors(args.range_name, workdir, header, netlist)
+    except (loop.LoopError, TrimError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    with open(workdir / "trim.txt", "w") as table:
+        report(steps, target, table)
+    report(steps, target, sys.stderr)
+    for number, step in enumerate(steps, 1):
+        print(f"run{number}_code = {step.code}")
+        print(f"run{number}_f_mhz = {step.frequency_hz / 1e6:.6f}")
+    print(f"coarse = {best.coarse}")
+    print(f"fine = {best.fine}")
+    print(f"f_mhz = {best.frequency_hz / 1e6:.6f}")
+    print(f"err_pct = {error_pct(best.frequency_hz, target):.4f}")
+    print(f"idd_ua = {result.supply_current_a * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# test_trim.py    Trim search on a synthetic front end
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from clipfll import benches, design, trim
+
+
+def synthetic(scale, offset_f, counter):
+    """f = k / C with the true C a scaled and offset copy of the nominal code capacitance."""
+    def measure(coarse, fine):
+        counter.append((coarse, fine))
+        c_true = scale * trim.capacitance(coarse, fine) + offset_f
+        c_nominal = scale * trim.capacitance(design.NOMINAL_COARSE, design.NOMINAL_FINE) + offset_f
+        return 11.0e6 * c_nominal / c_true
+    return measure
+
+
+@pytest.mark.parametrize("scale, offset", [(1.0, 0.0), (1.15, -20e-15), (0.85, 30e-15)])
+def test_search_reaches_target_in_three_runs(scale, offset):
+    calls = []
+    best, steps = trim.search(synthetic(scale, offset, calls), 10e6)
+    assert len(calls) <= trim.MAX_RUNS
+    assert len(steps) == len(calls)
+    assert trim.error_pct(best.frequency_hz, 10e6) < 0.05
+
+
+def test_search_raises_frequency_with_less_capacitance():
+    calls = []
+    trim.search(synthetic(1.0, 0.0, calls), 12e6, runs=2)
+    first, second = calls
+    assert trim.capacitance(*second) < trim.capacitance(*first)
+
+
+def test_best_step_is_closest_in_both_orders():
+    frequencies = iter([10.03e6, 9.99e6, 10.02e6])
+    best, _ = trim.search(lambda coarse, fine: next(frequencies), 10e6)
+    assert best.frequency_hz == 9.99e6
+    frequencies = iter([9.99e6, 10.03e6, 10.02e6])
+    best, _ = trim.search(lambda coarse, fine: next(frequencies), 10e6)
+    assert best.frequency_hz == 9.99e6
+
+
+def test_search_stops_when_close():
+    calls = []
+    trim.search(lambda coarse, fine: calls.append(1) or 10.0001e6, 10e6)
+    assert len(calls) == 1
+
+
+def test_dead_loop_fails():
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda coarse, fine: 0.0, 10e6)
+
+
+def test_code_for_round_trip():
+    for coarse, fine in [(0, 0), (32, 32), (63, 63), (10, 50)]:
+        target = trim.capacitance(coarse, 32)
+        found = trim.code_for(target)
+        assert trim.capacitance(*found) == pytest.approx(target, abs=design.C_FINE_F)
+
+
+def test_codes_clip_at_bank_ends():
+    assert trim.code_for(1e-15) == (0, 0)
+    assert trim.code_for(1e-9) == (63, 63)
+
+
+def test_other_range_refused(capsys):
+    with pytest.raises(SystemExit) as stop:
+        trim.main(["--range", "5M"])
+    assert stop.value.code == 2
+    assert "invalid choice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("points", [
+    [(1.62, 9.99e6), (1.8, 10.0e6), (1.98, 10.002e6)],
+    [(1.62, 9.998e6), (1.8, 10.0e6), (1.98, 10.01e6)],
+])
+def test_worst_supply_slope_in_both_orders(points):
+    slope = benches.worst_slope_pct_per_v(points)
+    assert slope == pytest.approx(0.01e6 / 0.18 / 10e6 * 100, rel=1e-9)
+    assert benches.worst_slope_pct_per_v(list(reversed(points))) == pytest.approx(slope)
