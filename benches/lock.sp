@@ -4,7 +4,7 @@ clip_fll lock bench
 * ----------------------------------------------------------------------------
 
 .param vsupply={vdd}
-.param range_2m5=0 coarse=32 fine=32 fine_next=32 fine_step_at=1
+.param range_2m5=0 coarse=26 fine=32 fine_next=32 fine_step_at=1
 .param enable_at=200n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 
 .include benches/harness.spice
@@ -12,7 +12,7 @@ clip_fll lock bench
 .include build/phase_gen/fll_phase_gen.spice
 
 * EN is low until enable_at, which holds VCTRL at ground
-.ic v(xdut.vctrl)=0
+.ic v(xdut.vctrl)=0 v(xdut.xvco.ring1)=0
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ clip_fll stability bench
 * ----------------------------------------------------------------------------
 
 .param vsupply={vdd}
-.param range_2m5=0 coarse=32 fine=32 fine_next=36 fine_step_at=3u
+.param range_2m5=0 coarse=26 fine=32 fine_next=36 fine_step_at=3u
 .param enable_at=1n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 .param vctrl_start=0.8
 
@@ -12,7 +12,7 @@ clip_fll stability bench
 .include circuits/clip_fll.spice
 .include build/phase_gen/fll_phase_gen.spice
 
-.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={vsupply/2} v(xdut.vrs)={vsupply/2}
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.497*vsupply} v(xdut.xvco.ring1)=0
 
 .control
 set num_threads=1

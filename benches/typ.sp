@@ -4,7 +4,7 @@ clip_fll typ bench
 * ----------------------------------------------------------------------------
 
 .param vsupply={vdd}
-.param range_2m5=0 coarse=32 fine=32 fine_next=32 fine_step_at=1
+.param range_2m5=0 coarse=26 fine=32 fine_next=32 fine_step_at=1
 .param enable_at=1n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 .param vctrl_start=0.8
 
@@ -13,7 +13,7 @@ clip_fll typ bench
 .include build/phase_gen/fll_phase_gen.spice
 
 * Start near lock, with the held samples at the divider ratio
-.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={vsupply/2} v(xdut.vrs)={vsupply/2}
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.497*vsupply} v(xdut.xvco.ring1)=0
 
 .control
 set num_threads=1

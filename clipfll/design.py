@@ -5,17 +5,17 @@
 TARGET_HZ = {"10M": 10e6, "2M5": 2.5e6}
 
 # Trim code
-NOMINAL_COARSE = 32
+NOMINAL_COARSE = 26
 NOMINAL_FINE   = 32
 CODE_MAX       = 63
 
 # Capacitance on VC against code, from the front-end trim testbench at tt
-C_FIXED_F      = 0.72e-12
-C_COARSE_F     = 11.0e-15
-C_FINE_F       = 0.27e-15
+C_FIXED_F      = 0.719e-12
+C_COARSE_F     = 10.64e-15
+C_FINE_F       = 0.30e-15
 
 # Loop start
-DIVIDER_RATIO  = 0.5
+DIVIDER_RATIO  = 0.497
 VCTRL_GUESS    = {"10M": 0.8, "2M5": 0.8}
 
 # Loop run

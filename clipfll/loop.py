@@ -95,7 +95,7 @@ def deck(run, header, netlist):
               f".include {HARNESS}",
               f".include {TOP}",
               f".include {PHASE_GEN}",
-              f".ic v(xdut.vctrl)={vctrl:g} v(xdut.vin)={vr:g} v(xdut.vrs)={vr:g}",
+              f".ic v(xdut.vctrl)={vctrl:g} v(xdut.vin)={vr:g} v(xdut.xvco.ring1)=0",
               ".control",
               "set num_threads=1",
               f"save {saves}",
