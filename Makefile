@@ -45,12 +45,15 @@ trim: build
 	esac; \
 	signoff sim $(CONFIG) $$bench --corner tt
 
+FINDINGS = frontend_phases:tt frontend_trim:tt frontend_leakage:fast integrator_gain:tt \
+           integrator_balance:tt integrator_slew:tt vco_tuning:tt vco_supply:tt
+
 findings: build
-	signoff sim $(CONFIG) frontend_phases --corner tt
-	signoff sim $(CONFIG) frontend_trim --corner tt
-	signoff sim $(CONFIG) frontend_leakage --corner fast
-	signoff sim $(CONFIG) integrator_gain --corner tt
-	signoff sim $(CONFIG) integrator_balance --corner tt
+	@for item in $(FINDINGS); do \
+	  bench=$${item%%:*}; corner=$${item##*:}; \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -4,6 +4,14 @@
 * The including deck sets vsupply, range_2m5, coarse, fine, fine_next,
 * fine_step_at, enable_at, ripple_pp, ripple_hz and ripple_delay.
 
+* Integration accuracy
+* The discharge width is the time reference, so its switch edges must be
+* resolved to a few ps. At the default reltol the loop reads several tenths of
+* a percent of numerical jitter from the switch turn-off. Every deck also caps
+* the step (0.25 ns on 10 MHz, 0.5 ns on 2.5 MHz), because the clock comes from
+* the ring and sets no breakpoints.
+.option reltol=2e-4
+
 * Supply with source impedance
 .param ripple_edge = 2n
 .param ripple_half = {0.5/ripple_hz}

@@ -17,7 +17,7 @@ clip_fll lock bench
 .control
 set num_threads=1
 save v(clk_out) v(xdut.vctrl)
-tran 1n 12u
+tran 1n 9u 0 0.25n
 write lock.raw v(clk_out) v(xdut.vctrl)
 .endc
 .end

@@ -5,7 +5,7 @@ clip_fll ripple bench
 
 .param vsupply={vdd}
 .param range_2m5=0 coarse=26 fine=32 fine_next=32 fine_step_at=1
-.param enable_at=1n ripple_pp=0 ripple_hz=1meg ripple_delay=0
+.param enable_at=0.2n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 .param vctrl_start=0.8
 
 .include benches/harness.spice
@@ -19,18 +19,18 @@ set num_threads=1
 save v(clk_out)
 
 * Clean supply
-tran 1n 8u
+tran 1n 7.2u 0 0.25n
 write ripple_clean.raw v(clk_out)
 
 * 100 mV pp square ripple, 2 ns edges, at two phases
 alterparam ripple_pp=0.1
 reset
-tran 1n 8u
+tran 1n 7.2u 0 0.25n
 write ripple_phase0.raw v(clk_out)
 
 alterparam ripple_delay=0.5u
 reset
-tran 1n 8u
+tran 1n 7.2u 0 0.25n
 write ripple_phase180.raw v(clk_out)
 .endc
 .end

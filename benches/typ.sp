@@ -5,7 +5,7 @@ clip_fll typ bench
 
 .param vsupply={vdd}
 .param range_2m5=0 coarse=26 fine=32 fine_next=32 fine_step_at=1
-.param enable_at=1n ripple_pp=0 ripple_hz=1meg ripple_delay=0
+.param enable_at=0.2n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 .param vctrl_start=0.8
 
 .include benches/harness.spice
@@ -20,13 +20,13 @@ set num_threads=1
 save v(clk_out) i(vsupply)
 
 * 10 MHz range
-tran 1n 7u
+tran 1n 6.4u 0 0.25n
 write typ_10m.raw v(clk_out) i(vsupply)
 
 * 2.5 MHz range
 alterparam range_2m5=1
 reset
-tran 1n 28u
+tran 4n 25.6u 0 0.5n
 write typ_2m5.raw v(clk_out) i(vsupply)
 .endc
 .end

@@ -63,7 +63,7 @@ XMSU   MIRROR_SW  RANGE_B    VDD        VDD  sky130_fd_pr__pfet_01v8      W=0.42
 * ----------------------------------------------------------------------------
 * Enable clamp
 * ----------------------------------------------------------------------------
-XMC    VCTRL      EN_B       VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 13 mV against the OTA, 0.1 nA off at ff 125 C
+XMC    VCTRL      EN_B       VSS        VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, so a 1 ns enable edge moves VCTRL by a few mV
 
 * ----------------------------------------------------------------------------
 * CINT

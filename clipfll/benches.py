@@ -30,8 +30,11 @@ def accuracy(args, header, netlist, workdir):
     target = design.TARGET_HZ[args.range_name]
     best, steps, trimmed = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
                                                     netlist, restore_tc=True)
-    run = loop.rerun(trimmed, vdd=vdd, temp=temp, name="corner")
-    result = loop.simulate(run, workdir, header, netlist, restore_tc=True)
+    if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
+        result = trimmed
+    else:
+        run = loop.rerun(trimmed, vdd=vdd, temp=temp, periods=design.LOOP_PERIODS, name="corner")
+        result = loop.simulate(run, workdir, header, netlist, restore_tc=True)
     signed = (result.frequency_hz / target - 1) * 100
     print(f"trim_f_mhz = {best.frequency_hz / 1e6:.6f}")
     print(f"trim_code = {best.code}")
@@ -44,10 +47,14 @@ def supply(args, header, netlist, workdir):
     best, steps, trimmed = trim.trim_on_transistors("10M", workdir / "trim", header, netlist)
     points = []
     for vdd in SUPPLY_POINTS:
-        run = loop.rerun(trimmed, vdd=vdd, name=f"vdd_{vdd:.2f}".replace(".", "p"))
-        result = loop.simulate(run, workdir, header, netlist)
+        name = f"vdd_{vdd:.2f}".replace(".", "p")
+        if vdd == trim.TRIM_VDD:
+            result = trimmed
+        else:
+            run = loop.rerun(trimmed, vdd=vdd, periods=design.CHAINED_PERIODS, name=name)
+            result = loop.simulate(run, workdir, header, netlist)
         points.append((vdd, result.frequency_hz))
-        print(f"f_{run.name}_mhz = {result.frequency_hz / 1e6:.6f}")
+        print(f"f_{name}_mhz = {result.frequency_hz / 1e6:.6f}")
     print(f"trim_code = {best.code}")
     print(f"sens_pct_per_v = {worst_slope_pct_per_v(points):.4f}")
 
@@ -104,9 +111,9 @@ def step_response(edges, step_at, span=meter.SETTLE_SPAN, tail=16):
     starts = edges[:-1]
     before = periods[starts < step_at]
     after = periods[starts >= step_at]
-    if len(before) < span + 1 or len(after) < tail + span:
+    if len(before) < 2 * span or len(after) < tail + span:
         raise meter.MeterError("too few periods on one side of the step")
-    if meter.settled_index(before[-(span + 1):], span) is None:
+    if meter.settled_index(before[-2 * span:], span) is None:
         raise meter.MeterError("the loop had not settled before the step")
     level_before = float(before[-span:].mean())
     level_after = float(after[-tail:].mean())
@@ -138,8 +145,8 @@ def main(argv=None):
     commands.choices["ripple-post"].add_argument("--window", type=int, default=40)
     commands.choices["lock-post"].add_argument("--tolerance", type=float, default=0.005)
     commands.choices["lock-post"].add_argument("--enable-at", type=float, default=200e-9)
-    commands.choices["stability-post"].add_argument("--step-10m", type=float, default=3e-6)
-    commands.choices["stability-post"].add_argument("--step-2m5", type=float, default=12e-6)
+    commands.choices["stability-post"].add_argument("--step-10m", type=float, default=3.5e-6)
+    commands.choices["stability-post"].add_argument("--step-2m5", type=float, default=14e-6)
     args = parser.parse_args(argv)
 
     try:

@@ -99,7 +99,7 @@ def deck(run, header, netlist):
               ".control",
               "set num_threads=1",
               f"save {saves}",
-              f"tran {design.TRAN_STEP_S:g} {tstop:g}",
+              f"tran {design.TRAN_STEP_S:g} {tstop:g} 0 {design.MAX_STEP_S[run.range_name]:g}",
               f"write {run.name}.raw {saves}",
               ".endc",
               ".end",

@@ -53,12 +53,17 @@ def rising_edges(time, value, threshold, hysteresis):
 
 
 def settled_index(periods, span=SETTLE_SPAN, tolerance=SETTLE_TOLERANCE):
-    """First index after which the last span + 1 periods lie within tolerance of each other."""
+    """First index at which the mean of the last span periods differs from the mean of the span before by less than tolerance.
+
+    The loop samples once per output period, so single periods carry the
+    loop's own cycle-to-cycle ripple; their span-period mean is what settles.
+    """
     periods = np.asarray(periods, dtype=float)
-    for end in range(span, len(periods)):
-        recent = periods[end - span:end + 1]
-        if (recent.max() - recent.min()) / recent.mean() < tolerance:
-            return end + 1
+    for end in range(2 * span, len(periods) + 1):
+        earlier = periods[end - 2 * span:end - span].mean()
+        recent = periods[end - span:end].mean()
+        if abs(recent - earlier) / recent < tolerance:
+            return end
     return None
 
 
@@ -67,8 +72,8 @@ def measure(time, value, vdd, window=WINDOW, span=SETTLE_SPAN, tolerance=SETTLE_
     if vdd <= 0:
         raise MeterError(f"supply {vdd} V is not positive")
     edges = rising_edges(time, value, vdd / 2, HYSTERESIS * vdd)
-    if len(edges) < span + window + 2:
-        raise MeterError(f"only {len(edges)} rising edges, at least {span + window + 2} are needed")
+    if len(edges) < 2 * span + window + 1:
+        raise MeterError(f"only {len(edges)} rising edges, at least {2 * span + window + 1} are needed")
     periods = np.diff(edges)
     start = settled_index(periods, span, tolerance)
     if start is None:

@@ -13,7 +13,7 @@ from clipfll import design, loop
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 MAX_RUNS = 3
-GOOD_ENOUGH = 2e-4
+GOOD_ENOUGH = 4e-4
 
 
 class TrimError(RuntimeError):
@@ -89,8 +89,10 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False):
     last = {"vctrl": None}
 
     def measure(coarse, fine):
+        periods = design.LOOP_PERIODS if last["vctrl"] is None else design.CHAINED_PERIODS
         run = loop.Run(range_name=range_name, coarse=coarse, fine=fine, vdd=TRIM_VDD,
-                       temp=TRIM_TEMP, vctrl=last["vctrl"], name=f"trim{len(results) + 1}")
+                       temp=TRIM_TEMP, vctrl=last["vctrl"], periods=periods,
+                       name=f"trim{len(results) + 1}")
         result = loop.simulate(run, workdir, header, netlist, restore_tc)
         results[(coarse, fine)] = result
         last["vctrl"] = result.vctrl_final

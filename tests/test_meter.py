@@ -56,8 +56,15 @@ def test_settling_tail_is_skipped():
     assert result.window_start_s > edges[10]
 
 
-def test_unsettled_window_fails():
+def test_alternating_periods_settle_on_their_mean():
     periods = 100e-9 * (1 + 1e-3 * (-1) ** np.arange(80))
+    edges = 10e-9 + np.concatenate([[0], np.cumsum(periods)])
+    time, value = clock(edges)
+    assert meter.measure(time, value, 1.8).period_s == pytest.approx(100e-9, rel=1e-6)
+
+
+def test_unsettled_window_fails():
+    periods = 100e-9 * (1 + 2e-3 * np.sin(2 * np.pi * np.arange(80) / 20))
     edges = 10e-9 + np.concatenate([[0], np.cumsum(periods)])
     time, value = clock(edges)
     with pytest.raises(meter.MeterError, match="never settled"):
@@ -73,7 +80,7 @@ def test_late_settling_leaves_short_window():
 
 
 def test_too_few_edges_fail():
-    time, value = clock(regular(100e-9, 20))
+    time, value = clock(regular(100e-9, 40))
     with pytest.raises(meter.MeterError, match="rising edges"):
         meter.measure(time, value, 1.8)
 

@@ -4,7 +4,9 @@
 
 import pytest
 
-from clipfll import benches, design, trim
+import numpy as np
+
+from clipfll import benches, design, meter, trim
 
 
 def synthetic(scale, offset_f, counter):
@@ -80,3 +82,26 @@ def test_worst_supply_slope_in_both_orders(points):
     slope = benches.worst_slope_pct_per_v(points)
     assert slope == pytest.approx(0.01e6 / 0.18 / 10e6 * 100, rel=1e-9)
     assert benches.worst_slope_pct_per_v(list(reversed(points))) == pytest.approx(slope)
+
+
+def _edges(periods):
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_overshoot_both_directions(sign):
+    before = np.full(20, 100e-9)
+    response = 100e-9 + sign * 1e-9 * (1 - 1.3 * 0.5 ** np.arange(40) * np.cos(np.arange(40)))
+    response[:2] = 100e-9 + sign * np.array([0.5e-9, 1.3e-9])
+    level_before, level_after, overshoot = benches.step_response(_edges(np.concatenate([before, response])),
+                                                                 step_at=20 * 100e-9 - 1e-12)
+    assert level_before == pytest.approx(100e-9)
+    assert level_after == pytest.approx(100e-9 + sign * 1e-9, rel=1e-4)
+    assert overshoot == pytest.approx(30.0, abs=0.5)
+
+
+def test_step_response_needs_settled_start():
+    before = 100e-9 * (1 + 1e-3 * np.arange(20))
+    after = np.full(40, 101e-9)
+    with pytest.raises(meter.MeterError, match="not settled"):
+        benches.step_response(_edges(np.concatenate([before, after])), step_at=before.sum() - 1e-12)

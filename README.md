@@ -1,0 +1,119 @@
+# clip-fll
+
+clip-fll is a 10 MHz RC frequency reference for a power-management chip on SKY130, with a second 2.5 MHz range
+for light-load switching. A frequency-locked loop locks the output period to T = 4 R0 C0 ln(1 + R1/R2). R0 is
+res_high_po and the divider R1/R2 mixes res_xhigh_po and res_high_po, so the drift of R1/R2 with temperature
+cancels the TC of R0 through the logarithm. Absolute frequency is trimmed on C0, and every voltage that sets the
+period is a fraction of VDD, so the supply drops out. The circuit runs from the 1.62 V to 1.98 V rail of the
+converter's control logic.
+
+## 1. Block diagram
+
+The loop is made of four analog blocks and one piece of logic, each in its own file.
+
+```
+ VDD --R1 xhigh_po--+-- VR --[sample in reset]-- VRS --------------------+
+                    R2 xhigh_po + high_po, replica NMOS                  | -
+ VDD --reset PMOS--+-- VC --[sample]-- VIN (CHOLD) -------------------+ OTA +--- VCTRL --+ VCO x4 +-- CLK_VCO
+                   C0 coarse + fine banks                          + |     |   CINT to VDD   +---------+    |
+                   R0_10M leg / R0_2M5 leg with discharge NMOS       +-----+                            |
+                        ^  PH_RST_B, PH_DCHG_10M, PH_DCHG_2M5, PH_SMP                                   |
+                        +------------------------------ fll_phase_gen (sky130_fd_sc_hd) <---------------+
+                                                             CLK_OUT = CLK_VCO / 4
+```
+
+| block          | file                          | contents                                                   |
+|----------------|-------------------------------|------------------------------------------------------------|
+| fll_frontend   | circuits/fll_frontend.spice   | reset, R0 legs, C0 banks, divider with TC tap, VR and VC samples |
+| fll_integrator | circuits/fll_integrator.spice | 5T OTA with replica load, CINT, RANGE scaling, EN clamp    |
+| fll_bias       | circuits/fll_bias.spice       | peaking current reference for the OTA tail                 |
+| fll_vco        | circuits/fll_vco.spice        | replica control source, starved ring, level shifter        |
+| fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT      |
+| clip_fll       | circuits/clip_fll.spice       | top level                                                  |
+
+The phase generator is synthesised by Yosys to sky130_fd_sc_hd cells (tools/synth_phase_gen.tcl), and
+tools/phase_gen_spice.py writes it as a SPICE subcircuit of those cells, so every loop run simulates the logic
+as the cells' transistors. Both outputs are build files and are not committed.
+
+## 2. Results
+
+The table below gives the figures of the first cut. Every figure is from the schematic (no layout is drawn yet),
+simulated on transistors in ngspice 45 with estimated junction areas and wire loads. The run is named in the last
+column.
+
+| row                | figure                    | limit         | result      | source, run                          |
+|--------------------|---------------------------|---------------|-------------|--------------------------------------|
+| typ_10m            | typ.f_10m_mhz             | 9.5 to 10.5   | RESULT_TYP10 | schematic, `make typ` at tt         |
+| typ_2m5            | typ.f_2m5_mhz             | 2.375 to 2.625 | RESULT_TYP25 | schematic, `make typ` at tt        |
+| supply_current     | typ.idd_10m_ua            | at most 90 uA | RESULT_IDD  | schematic, `make typ` at tt          |
+
+Rows that are not met yet, and parts that are not built yet, are listed with their best figure in signoff/pending,
+which CI prints at the end of every run.
+
+## 3. Temperature behaviour of res_xhigh_po in ngspice
+
+ngspice evaluates res_xhigh_po flat in temperature. The kit writes its body as a resistance that depends on the
+node voltages, and ngspice does not apply a model's tc1 and tc2 to such a resistor (SkyWater PDK issue "ngspice
+does not apply tc1, tc2 to resistors with equation for r"). With the device flat, the divider cannot compensate R0,
+and the loop would show several percent of drift over temperature.
+
+The temperature testbenches (accuracy_10m and accuracy_2m5) therefore restore the TC. `make build` writes
+build/models/xhigh_po_tc.spice with tools/xhigh_po_tc.py, which copies the installed kit's own res_xhigh_po
+subcircuit under the name xhigh_po_tc and multiplies its body by 1 + tc1 (T - 25) + tc2 (T - 25)^2 through
+`temper`, with tc1 and tc2 read from the same model card. Those testbenches swap the device in their own copy of
+the netlist that signoff gives them. tests/test_xhigh_po_tc.py checks that the copy follows the model card at
+-40 C, 27 C and 125 C while the kit's device stays flat. Nothing of the kit is committed.
+
+## 4. Sign-off
+
+clip-fll needs `signoff`, the project's sign-off command, installed on the machine. signoff/clip_fll.toml is the
+configuration of kind models. It includes signoff/clip_fll.limits.toml, an equal copy of the locked limits, and
+lists the leaf blocks and the testbenches. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+
+The loop testbenches are these.
+
+| bench        | kind    | what it runs                                                    |
+|--------------|---------|-----------------------------------------------------------------|
+| typ          | deck    | loop near lock on both ranges at the nominal code               |
+| trim         | command | C0 trim search at 27 C and 1.8 V on the 10 MHz range            |
+| trim_2m5     | command | the same on the 2.5 MHz range (`make trim RANGE=2M5`)            |
+| accuracy_10m | command | trim at 27 C and 1.8 V, then the corner's supply and temperature |
+| accuracy_2m5 | command | the same on the 2.5 MHz range                                   |
+| supply       | command | trim, then 1.62 V, 1.8 V and 1.98 V at 27 C                     |
+| ripple       | deck    | clean and rippled supply, 40 periods, two ripple phases         |
+| lock         | deck    | from EN with VCTRL at ground                                    |
+| stability    | deck    | 4 LSB step of TRIM_F on both ranges                             |
+
+The frequency meter (clipfll/meter.py) finds the rising edges of CLK_OUT at VDD/2 with linear interpolation,
+waits until the mean of eight periods moves less than 0.01% against the eight before, and returns the mean of
+the next 32 periods. It refuses a missing, truncated or garbled raw file, a missing signal, and a window that
+never settles. The trim search (clipfll/trim.py) uses at most three loop runs, predicting from f proportional
+to 1/C, and writes each code with the frequency it reached.
+
+## 5. Running
+
+On a fresh machine with the kit tools, this sets up and runs the loop at typical on both ranges:
+
+    python3 -m pip install -r requirements.txt && make typ
+
+The tests (meter, trim search, raw-file checks and the restored res_xhigh_po) run with:
+
+    make test
+
+`make trim RANGE=10M` (or `RANGE=2M5`) runs the production trim search, `make findings` runs the block
+testbenches of the design review, and `make signoff` runs `signoff run` on every configuration. `make corners`,
+`make core`, `make model` and `make datasheet` are not built yet and say so.
+
+## 6. CPU time
+
+The CPU time of each testbench, one ngspice thread, was measured on this machine.
+
+| bench                | corner | CPU time | run              |
+|----------------------|--------|----------|------------------|
+CPU_TABLE
+
+A whole-loop run costs about 50 s of CPU per simulated microsecond on the 10 MHz range. The loop's time
+reference is the discharge width, whose switch edges must be resolved to a few ps, so the loop decks run at
+reltol = 2e-4 with a maximum step of 1/400 of the output period. At the default reltol the meter reads several
+tenths of a percent of numerical jitter.
