@@ -53,7 +53,7 @@ which CI prints at the end of every run.
 ## 3. Temperature behaviour of res_xhigh_po in ngspice
 
 ngspice evaluates res_xhigh_po flat in temperature. The kit writes its body as a resistance that depends on the
-node voltages, and ngspice does not apply a model's tc1 and tc2 to such a resistor (SkyWater PDK issue "ngspice
+node voltages, and ngspice does not apply a model's tc1 and tc2 to such a resistor (SkyWater PDK bug report "ngspice
 does not apply tc1, tc2 to resistors with equation for r"). With the device flat, the divider cannot compensate R0,
 and the loop would show several percent of drift over temperature.
 
