@@ -19,18 +19,18 @@ set num_threads=1
 save v(clk_out)
 
 * Clean supply
-tran 1n 7.2u 0 0.25n
+tran 1n 9u 0 0.25n
 write ripple_clean.raw v(clk_out)
 
 * 100 mV pp square ripple, 2 ns edges, at two phases
 alterparam ripple_pp=0.1
 reset
-tran 1n 7.2u 0 0.25n
+tran 1n 9u 0 0.25n
 write ripple_phase0.raw v(clk_out)
 
 alterparam ripple_delay=0.5u
 reset
-tran 1n 7.2u 0 0.25n
+tran 1n 9u 0 0.25n
 write ripple_phase180.raw v(clk_out)
 .endc
 .end

@@ -4,7 +4,7 @@ clip_fll stability bench
 * ----------------------------------------------------------------------------
 
 .param vsupply={vdd}
-.param range_2m5=0 coarse=26 fine=32 fine_next=48 fine_step_at=3.5u
+.param range_2m5=0 coarse=26 fine=32 fine_next=48 fine_step_at=4.5u
 .param enable_at=0.2n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 .param vctrl_start=0.8
 
@@ -20,14 +20,14 @@ set num_threads=1
 save v(clk_out)
 
 * 10 MHz range
-tran 1n 7.5u 0 0.25n
+tran 1n 9.5u 0 0.25n
 write stability_10m.raw v(clk_out)
 
 * 2.5 MHz range
 alterparam range_2m5=1
-alterparam fine_step_at=14u
+alterparam fine_step_at=18u
 reset
-tran 4n 30u 0 0.5n
+tran 4n 38u 0 0.5n
 write stability_2m5.raw v(clk_out)
 .endc
 .end

@@ -21,6 +21,7 @@ VCTRL_GUESS    = {"10M": 0.8, "2M5": 0.8}
 # Loop run
 LOOP_PERIODS   = 64
 CHAINED_PERIODS = 58
+FRESH_MARGIN   = 1.3
 TRAN_STEP_S    = 1e-9
 MAX_STEP_S     = {"10M": 0.25e-9, "2M5": 0.5e-9}
 ENABLE_AT_S    = 0.2e-9

@@ -76,8 +76,10 @@ def tc_netlist(netlist, workdir):
 
 def deck(run, header, netlist):
     """The loop deck: the harness around clip_fll, started near lock from .ic."""
-    tstop = run.periods * period_s(run.range_name)
-    vctrl = design.VCTRL_GUESS[run.range_name] if run.vctrl is None else run.vctrl
+    # A fresh start may sit a quarter off target at a passive corner
+    fresh = run.vctrl is None
+    tstop = run.periods * period_s(run.range_name) * (design.FRESH_MARGIN if fresh else 1.0)
+    vctrl = design.VCTRL_GUESS[run.range_name] if fresh else run.vctrl
     vr = run.vdd * design.DIVIDER_RATIO
     fine_next = run.fine if run.fine_step_to is None else run.fine_step_to
     step_at = tstop * 2 if run.fine_step_at is None else run.fine_step_at
