@@ -26,7 +26,7 @@ write typ_10m.raw v(clk_out) i(vsupply)
 * 2.5 MHz range
 alterparam range_2m5=1
 reset
-tran 4n 25.6u 0 0.5n
+tran 4n 32u 0 0.5n
 write typ_2m5.raw v(clk_out) i(vsupply)
 .endc
 .end
