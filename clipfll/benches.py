@@ -24,7 +24,26 @@ def worst_slope_pct_per_v(points):
     return max(slopes)
 
 
+class NotReady(RuntimeError):
+    pass
+
+
+def require_settling(bench, passives):
+    """Stop before any loop run where the chained runs are known to end before the meter's window.
+
+    After the large code step at the passive corners, after the code step on the
+    2.5 MHz range and after the supply step, the loop needs 27 to 33 periods to
+    settle, and the chained runs hold too few periods for the 32-period window
+    after that. The runs are stopped here until their length is set from the step.
+    """
+    if bench == "accuracy_2m5" or bench == "supply" or passives != "typ":
+        raise NotReady(f"{bench} at passives {passives}: not run yet, because the chained loop runs "
+                       "are too short to settle after the step (signoff/pending)")
+
+
 def accuracy(args, header, netlist, workdir):
+    require_settling("accuracy_2m5" if args.range_name == "2M5" else "accuracy_10m",
+                     os.environ.get("SIGNOFF_RES", "typ"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     target = design.TARGET_HZ[args.range_name]
@@ -44,6 +63,7 @@ def accuracy(args, header, netlist, workdir):
 
 
 def supply(args, header, netlist, workdir):
+    require_settling("supply", os.environ.get("SIGNOFF_RES", "typ"))
     best, steps, trimmed = trim.trim_on_transistors("10M", workdir / "trim", header, netlist)
     points = []
     for vdd in SUPPLY_POINTS:
@@ -155,7 +175,7 @@ def main(argv=None):
             return 0
         header, netlist, workdir = trim.signoff_paths()
         {"accuracy": accuracy, "supply": supply}[args.bench](args, header, netlist, workdir)
-    except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError) as error:
+    except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError, NotReady) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

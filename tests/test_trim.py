@@ -105,3 +105,14 @@ def test_step_response_needs_settled_start():
     after = np.full(40, 101e-9)
     with pytest.raises(meter.MeterError, match="not settled"):
         benches.step_response(_edges(np.concatenate([before, after])), step_at=before.sum() - 1e-12)
+
+
+@pytest.mark.parametrize("bench, passives", [("accuracy_2m5", "typ"), ("supply", "typ"),
+                                             ("accuracy_10m", "high"), ("accuracy_10m", "low")])
+def test_unready_cases_stop_before_simulating(bench, passives):
+    with pytest.raises(benches.NotReady, match="not run yet"):
+        benches.require_settling(bench, passives)
+
+
+def test_typical_10m_accuracy_runs():
+    benches.require_settling("accuracy_10m", "typ")
