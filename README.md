@@ -38,17 +38,31 @@ as the cells' transistors. Both outputs are build files and are not committed.
 ## 2. Results
 
 The table below gives the figures of the first cut. Every figure is from the schematic (no layout is drawn yet),
-simulated on transistors in ngspice 45 with estimated junction areas and wire loads. The run is named in the last
-column.
+simulated on transistors in ngspice 45 with estimated junction areas and wire loads. typ comes from
+`signoff sim signoff/clip_fll.toml typ --corner tt` on the current testbench. The other rows come from one
+`signoff run` of commit 75f8061 on a clean clone, which was stopped after 86 minutes, before the fast-corner
+ripple and stability runs and most mismatch samples had ended.
 
-| row                | figure                    | limit         | result      | source, run                          |
-|--------------------|---------------------------|---------------|-------------|--------------------------------------|
-| typ_10m            | typ.f_10m_mhz             | 9.5 to 10.5   | RESULT_TYP10 | schematic, `make typ` at tt         |
-| typ_2m5            | typ.f_2m5_mhz             | 2.375 to 2.625 | RESULT_TYP25 | schematic, `make typ` at tt        |
-| supply_current     | typ.idd_10m_ua            | at most 90 uA | RESULT_IDD  | schematic, `make typ` at tt          |
+| row              | limit            | tt                | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
+|------------------|------------------|-------------------|--------------------------|--------------------------|
+| typ_10m          | 9.5 to 10.5 MHz  | 9.992 MHz         |                          |                          |
+| typ_2m5          | 2.375 to 2.625 MHz | 2.472 MHz       |                          |                          |
+| supply_current   | at most 90 uA    | 49.0 uA           |                          |                          |
+| trim_10m         | at most 0.1%     | 0.0052%           |                          |                          |
+| lock_range       | 7.0 to 14.5 MHz  | 9.993 MHz         | 7.941 MHz                | 12.711 MHz               |
+| lock_time        | at most 15 us    | 2.15 us           | 2.30 us                  | 1.93 us                  |
+| accuracy_10m     | at most 1.0%     | 0.372%, 0.017%, 0.380% at -40, 27, 125 C | not run yet     | not run yet              |
+| accuracy_10m_mismatch | at most 1.0% | no figure for sample 2 at -40 C (run too short); the other samples were not reached | | |
+| supply_ripple    | at most 0.3%     | 0.034%            | no figure (run too short) | not reached in that run  |
+| loop_stability_10m | overshoot at most 20% | 55.9% (not met) | no figure (not settled before the step) | not reached in that run |
+| loop_stability_2m5 | overshoot at most 20% | 6.8%          | no figure (post-processing stopped at 10 MHz) | not reached in that run |
+| accuracy_2m5     | at most 1.2%     | not run yet       | not run yet              | not run yet              |
+| supply_sensitivity | at most 0.4%/V | not run yet       | not run yet              | not run yet              |
 
-Rows that are not met yet, and parts that are not built yet, are listed with their best figure in signoff/pending,
-which CI prints at the end of every run.
+Rows that are not met yet, and parts that are not built yet, are listed with their reason in signoff/pending,
+which CI prints at the end of every run. The command testbenches for accuracy_2m5 and supply, and for
+accuracy_10m at the slow and fast corners, stop before their first loop run, because their chained loop runs are
+still too short to settle after a large step of the code or the supply.
 
 ## 3. Temperature behaviour of res_xhigh_po in ngspice
 
@@ -107,13 +121,24 @@ testbenches of the design review, and `make signoff` runs `signoff run` on every
 
 ## 6. CPU time
 
-The CPU time of each testbench, one ngspice thread, was measured on this machine.
+Each ngspice run uses one thread. The times below are the wall times of single runs during the whole
+`signoff run`, while eight runs shared the eight cores of this machine, so they are close to the CPU time of each
+run under that load.
 
-| bench                | corner | CPU time | run              |
-|----------------------|--------|----------|------------------|
-CPU_TABLE
+| testbench            | runs                               | time of one run          |
+|----------------------|------------------------------------|--------------------------|
+| typ                  | one deck, both ranges              | about 1060 s             |
+| trim                 | two loop runs at tt                | 513 s and 323 s          |
+| accuracy_10m         | trim, then one corner run          | 420 s to 520 s per loop run |
+| lock                 | one 9 us deck                      | 585 s to 656 s           |
+| ripple               | one deck of three 9 us runs        | about 1500 s             |
+| stability            | one deck, both ranges              | about 1300 s             |
+| findings (8 decks)   | block testbenches                  | 1 s to 18 s each         |
 
-A whole-loop run costs about 50 s of CPU per simulated microsecond on the 10 MHz range. The loop's time
-reference is the discharge width, whose switch edges must be resolved to a few ps, so the loop decks run at
-reltol = 2e-4 with a maximum step of 1/400 of the output period. At the default reltol the meter reads several
-tenths of a percent of numerical jitter.
+A 10 MHz loop run costs about 50 s of CPU per simulated microsecond on an idle core, and a 2.5 MHz run about 22 s.
+A loop run therefore takes 300 s to 600 s, against a planned 60 s (120 s for lock), and the whole CI takes well
+over the planned 30 minutes. The loop's time reference is the discharge width, whose switch edges must be
+resolved to a few ps, so the loop decks run at reltol = 2e-4 with the step capped at 0.25 ns (10 MHz range) or
+0.5 ns (2.5 MHz range). At the default reltol the meter reads several tenths of a percent of numerical jitter,
+and with a looser cap the phase generator's flops resolve wrongly inside long steps. The design notes describe
+both.
