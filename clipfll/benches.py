@@ -164,9 +164,9 @@ def main(argv=None):
         post.add_argument("--vdd", type=float, default=1.8)
     commands.choices["ripple-post"].add_argument("--window", type=int, default=40)
     commands.choices["lock-post"].add_argument("--tolerance", type=float, default=0.005)
-    commands.choices["lock-post"].add_argument("--enable-at", type=float, default=200e-9)
-    commands.choices["stability-post"].add_argument("--step-10m", type=float, default=4.5e-6)
-    commands.choices["stability-post"].add_argument("--step-2m5", type=float, default=18e-6)
+    commands.choices["lock-post"].add_argument("--enable-at", type=float, required=True)
+    commands.choices["stability-post"].add_argument("--step-10m", type=float, required=True)
+    commands.choices["stability-post"].add_argument("--step-2m5", type=float, required=True)
     args = parser.parse_args(argv)
 
     try:
