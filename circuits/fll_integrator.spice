@@ -69,7 +69,7 @@ XMC    VCTRL      EN_B       VSS        VSS  sky130_fd_pr__nfet_01v8      W=0.42
 * CINT
 * ----------------------------------------------------------------------------
 * The bottom plate (c1) goes to VDD to keep its substrate parasitic off VCTRL.
-XC1    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22                                         $ 9 x 0.98 pF, gm T/C for L near 0.4
+XC1    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22                                         $ 18 x 0.98 pF, L of 0.17 to 0.26 over corners
 XC2    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC3    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC4    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
@@ -78,6 +78,15 @@ XC6    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L
 XC7    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC8    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC9    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC10   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC11   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC12   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC13   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC14   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC15   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC16   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC17   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC18   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
