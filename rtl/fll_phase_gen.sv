@@ -42,20 +42,23 @@ module fll_phase_gen (
 
     // Range and discharge
     // RANGE is taken only on entering cycle 0, so a change can never cut a
-    // discharge short. The discharge lasts exactly one VCO period, rising
-    // edge to rising edge, from one flop, because its width is the time
-    // reference.
+    // discharge short. It is also taken while the synchroniser holds the
+    // counter, because the first discharge after enable comes before any
+    // cycle 0. The discharge lasts exactly one VCO period, rising edge to
+    // rising edge, from one flop, because its width is the time reference.
     logic range_held, discharge;
+
+    always_ff @(posedge CLK_VCO or negedge EN)
+        if (!EN)                                  range_held <= 1'b0;
+        else if (!enable_sync || cycle_next == 2'b00) range_held <= RANGE;
 
     always_ff @(posedge CLK_VCO or negedge enable_sync)
         if (!enable_sync) begin
-            cycle      <= 2'b00;
-            range_held <= 1'b0;
-            discharge  <= 1'b0;
+            cycle     <= 2'b00;
+            discharge <= 1'b0;
         end else begin
-            cycle      <= cycle_next;
-            range_held <= (cycle_next == 2'b00) ? RANGE : range_held;
-            discharge  <= (cycle_next == 2'b01);
+            cycle     <= cycle_next;
+            discharge <= (cycle_next == 2'b01);
         end
 
     // Falling-edge phases
