@@ -130,10 +130,33 @@ XCHOLD     VIN       VSS       sky130_fd_pr__cap_mim_m3_1   W=11.03 L=11.03  $ 0
 * C0 fixed part
 * ----------------------------------------------------------------------------
 
-XC0_1      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=8.04  L=8.04   $ 0.54 pF in four plates, sets the low end of the trim
-XC0_2      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=8.04  L=8.04 
-XC0_3      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=8.04  L=8.04 
-XC0_4      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=8.04  L=8.04 
+XC0_1      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3    $ 27 coarse units, set the low end of the trim
+XC0_2      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_3      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_4      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_5      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_6      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_7      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_8      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_9      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_10     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_11     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_12     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_13     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_14     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_15     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_16     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_17     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_18     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_19     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_20     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_21     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_22     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_23     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_24     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_25     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_26     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XC0_27     VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
 
 * ----------------------------------------------------------------------------
 * C0 coarse bank
@@ -144,94 +167,94 @@ XC0_4      VC        VSS       sky130_fd_pr__cap_mim_m3_1   W=8.04  L=8.04
 * because a strong one overcharges the plate while VC is still rising.
 
 * Bit 0
-XCC0_1     VC        CBOT0     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2    $ 11.0 fF unit
+XCC0_1     VC        CBOT0     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3    $ 12.0 fF unit
 XMCS0      CBOT0     TRIM_C0     VSS      VSS  sky130_fd_pr__nfet_01v8     W=0.42  L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 86 ohm per 32 units, long for leakage
 XMCU0A     CPULL0    TRIM_C0     VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 uA
 XMCU0B     CBOT0     RST_GATE    CPULL0   VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for least channel charge
 
 * Bit 1
-XCC1_1     VC        CBOT1     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC1_2     VC        CBOT1     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
+XCC1_1     VC        CBOT1     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC1_2     VC        CBOT1     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
 XMCS1      CBOT1     TRIM_C1     VSS      VSS  sky130_fd_pr__nfet_01v8     W=0.84  L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 86 ohm per 32 units, long for leakage
 XMCU1A     CPULL1    TRIM_C1     VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 uA
 XMCU1B     CBOT1     RST_GATE    CPULL1   VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for least channel charge
 
 * Bit 2
-XCC2_1     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC2_2     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC2_3     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC2_4     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
+XCC2_1     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC2_2     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC2_3     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC2_4     VC        CBOT2     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
 XMCS2      CBOT2     TRIM_C2     VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.68  L=0.25 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 86 ohm per 32 units, long for leakage
 XMCU2A     CPULL2    TRIM_C2     VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 uA
 XMCU2B     CBOT2     RST_GATE    CPULL2   VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for least channel charge
 
 * Bit 3
-XCC3_1     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC3_2     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC3_3     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC3_4     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC3_5     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC3_6     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC3_7     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC3_8     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
+XCC3_1     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC3_2     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC3_3     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC3_4     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC3_5     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC3_6     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC3_7     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC3_8     VC        CBOT3     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
 XMCS3      CBOT3     TRIM_C3     VSS      VSS  sky130_fd_pr__nfet_01v8     W=3.36  L=0.25 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ 86 ohm per 32 units, long for leakage
 XMCU3A     CPULL3    TRIM_C3     VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 uA
 XMCU3B     CBOT3     RST_GATE    CPULL3   VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for least channel charge
 
 * Bit 4
-XCC4_1     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_2     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_3     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_4     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_5     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_6     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_7     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_8     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_9     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_10    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_11    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_12    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_13    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_14    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_15    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC4_16    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
+XCC4_1     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_2     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_3     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_4     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_5     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_6     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_7     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_8     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_9     VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_10    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_11    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_12    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_13    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_14    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_15    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC4_16    VC        CBOT4     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
 XMCS4      CBOT4     TRIM_C4     VSS      VSS  sky130_fd_pr__nfet_01v8     W=6.72  L=0.25 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ 86 ohm per 32 units, long for leakage
 XMCU4A     CPULL4    TRIM_C4     VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 uA
 XMCU4B     CBOT4     RST_GATE    CPULL4   VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for least channel charge
 
 * Bit 5
-XCC5_1     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_2     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_3     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_4     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_5     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_6     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_7     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_8     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_9     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_10    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_11    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_12    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_13    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_14    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_15    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_16    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_17    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_18    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_19    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_20    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_21    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_22    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_23    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_24    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_25    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_26    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_27    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_28    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_29    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_30    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_31    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
-XCC5_32    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.2   L=2.2  
+XCC5_1     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_2     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_3     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_4     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_5     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_6     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_7     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_8     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_9     VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_10    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_11    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_12    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_13    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_14    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_15    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_16    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_17    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_18    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_19    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_20    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_21    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_22    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_23    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_24    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_25    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_26    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_27    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_28    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_29    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_30    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_31    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
+XCC5_32    VC        CBOT5     sky130_fd_pr__cap_mim_m3_1   W=2.3   L=2.3  
 XMCS5      CBOT5     TRIM_C5     VSS      VSS  sky130_fd_pr__nfet_01v8     W=13.44 L=0.25 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ 86 ohm per 32 units, long for leakage
 XMCU5A     CPULL5    TRIM_C5     VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 uA
 XMCU5B     CBOT5     RST_GATE    CPULL5   VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for least channel charge
@@ -338,97 +361,5 @@ XCF5_32    SERIES    FBOT5     sky130_fd_pr__cap_mim_m3_1   W=2     L=2
 XMFS5      FBOT5     TRIM_F5     VSS      VSS  sky130_fd_pr__nfet_01v8     W=3.36  L=0.25 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ current is scaled down by XCSER
 XMFU5A     FPULL5    TRIM_F5     VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 uA
 XMFU5B     FBOT5     RST_GATE    FPULL5   VDD  sky130_fd_pr__pfet_01v8_hvt W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for least channel charge
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* Estimated wire loads, plain capacitors until the block is drawn
-Cw_VC           VC           VSS  5f
-Cw_VR           VR           VSS  3f
-Cw_VIN          VIN          VSS  3f
-Cw_VRS          VRS          VSS  3f
-Cw_TAP_10M      TAP_10M      VSS  2f
-Cw_TAP_2M5      TAP_2M5      VSS  2f
-Cw_SERIES       SERIES       VSS  3f
-Cw_REPLICA      REPLICA      VSS  1f
-Cw_RST_GATE     RST_GATE     VSS  3f
-Cw_R10M_1       R10M_1       VSS  0.2f
-Cw_R10M_2       R10M_2       VSS  0.2f
-Cw_R10M_3       R10M_3       VSS  0.2f
-Cw_R2M5_1       R2M5_1       VSS  0.2f
-Cw_R2M5_2       R2M5_2       VSS  0.2f
-Cw_R2M5_3       R2M5_3       VSS  0.2f
-Cw_R2M5_4       R2M5_4       VSS  0.2f
-Cw_R2M5_5       R2M5_5       VSS  0.2f
-Cw_R2M5_6       R2M5_6       VSS  0.2f
-Cw_R2M5_7       R2M5_7       VSS  0.2f
-Cw_R2M5_8       R2M5_8       VSS  0.2f
-Cw_R2M5_9       R2M5_9       VSS  0.2f
-Cw_R2M5_10      R2M5_10      VSS  0.2f
-Cw_R2M5_11      R2M5_11      VSS  0.2f
-Cw_R2M5_12      R2M5_12      VSS  0.2f
-Cw_R2M5_13      R2M5_13      VSS  0.2f
-Cw_R2M5_14      R2M5_14      VSS  0.2f
-Cw_R2M5_15      R2M5_15      VSS  0.2f
-Cw_DIV_31       DIV_31       VSS  0.2f
-Cw_DIV_62       DIV_62       VSS  0.2f
-Cw_DIV_63       DIV_63       VSS  0.2f
-Cw_DIV_64       DIV_64       VSS  0.2f
-Cw_DIV_65       DIV_65       VSS  0.2f
-Cw_DIV_66       DIV_66       VSS  0.2f
-Cw_DIV_68       DIV_68       VSS  0.2f
-Cw_DIV_69       DIV_69       VSS  0.2f
-Cw_DIV_70       DIV_70       VSS  0.2f
-Cw_DIV_71       DIV_71       VSS  0.2f
-Cw_DIV_72       DIV_72       VSS  0.2f
-Cw_DIV_95       DIV_95       VSS  0.2f
-Cw_HIGH_0       HIGH_0       VSS  0.2f
-Cw_HIGH_1       HIGH_1       VSS  0.2f
-Cw_HIGH_2       HIGH_2       VSS  0.2f
-Cw_HIGH_3       HIGH_3       VSS  0.2f
-Cw_HIGH_4       HIGH_4       VSS  0.2f
-Cw_CBOT0        CBOT0        VSS  0.3f
-Cw_CBOT1        CBOT1        VSS  0.4f
-Cw_CBOT2        CBOT2        VSS  0.6f
-Cw_CBOT3        CBOT3        VSS  1.0f
-Cw_CBOT4        CBOT4        VSS  1.8f
-Cw_CBOT5        CBOT5        VSS  3.4f
-Cw_CPULL0       CPULL0       VSS  0.2f
-Cw_CPULL1       CPULL1       VSS  0.2f
-Cw_CPULL2       CPULL2       VSS  0.2f
-Cw_CPULL3       CPULL3       VSS  0.2f
-Cw_CPULL4       CPULL4       VSS  0.2f
-Cw_CPULL5       CPULL5       VSS  0.2f
-Cw_FBOT0        FBOT0        VSS  0.3f
-Cw_FBOT1        FBOT1        VSS  0.4f
-Cw_FBOT2        FBOT2        VSS  0.6f
-Cw_FBOT3        FBOT3        VSS  1.0f
-Cw_FBOT4        FBOT4        VSS  1.8f
-Cw_FBOT5        FBOT5        VSS  3.4f
-Cw_FPULL0       FPULL0       VSS  0.2f
-Cw_FPULL1       FPULL1       VSS  0.2f
-Cw_FPULL2       FPULL2       VSS  0.2f
-Cw_FPULL3       FPULL3       VSS  0.2f
-Cw_FPULL4       FPULL4       VSS  0.2f
-Cw_FPULL5       FPULL5       VSS  0.2f
-Cw_PH_RST_B     PH_RST_B     VSS  3f
-Cw_PH_RST       PH_RST       VSS  3f
-Cw_PH_DCHG_10M  PH_DCHG_10M  VSS  3f
-Cw_PH_DCHG_2M5  PH_DCHG_2M5  VSS  3f
-Cw_PH_SMP       PH_SMP       VSS  3f
-Cw_PH_SMP_B     PH_SMP_B     VSS  3f
-Cw_TRIM_C0      TRIM_C0      VSS  1f
-Cw_TRIM_C1      TRIM_C1      VSS  1f
-Cw_TRIM_C2      TRIM_C2      VSS  1f
-Cw_TRIM_C3      TRIM_C3      VSS  1f
-Cw_TRIM_C4      TRIM_C4      VSS  1f
-Cw_TRIM_C5      TRIM_C5      VSS  1f
-Cw_TRIM_F0      TRIM_F0      VSS  1f
-Cw_TRIM_F1      TRIM_F1      VSS  1f
-Cw_TRIM_F2      TRIM_F2      VSS  1f
-Cw_TRIM_F3      TRIM_F3      VSS  1f
-Cw_TRIM_F4      TRIM_F4      VSS  1f
-Cw_TRIM_F5      TRIM_F5      VSS  1f
 
 .ends fll_frontend
