@@ -18,7 +18,7 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: build/phase_gen/fll_phase_gen.spice build/models/xhigh_po_tc.spice
+build: build/phase_gen/fll_phase_gen.spice build/models/xhigh_po_tc.spice build/layout/fll_frontend.gds
 
 build/phase_gen/fll_phase_gen.json: rtl/fll_phase_gen.sv tools/synth_phase_gen.tcl
 	mkdir -p $(@D)
@@ -37,6 +37,10 @@ build/models/xhigh_po_tc.spice: tools/xhigh_po_tc.py
 typ: build
 	signoff sim $(CONFIG) typ --corner tt
 
+# Every row at tt, slow and fast, and the mismatch samples
+corners: build
+	signoff run $(CONFIG)
+
 trim: build
 	@case "$(RANGE)" in \
 	  10M) bench=trim ;; \
@@ -45,8 +49,8 @@ trim: build
 	esac; \
 	signoff sim $(CONFIG) $$bench --corner tt
 
-FINDINGS = frontend_phases:tt frontend_trim:tt frontend_leakage:fast integrator_gain:tt \
-           integrator_balance:tt integrator_slew:tt vco_tuning:tt vco_supply:tt
+FINDINGS = $(foreach corner,tt slow fast,$(addsuffix :$(corner),frontend_phases frontend_trim \
+           frontend_leakage integrator_gain integrator_balance integrator_slew vco_tuning vco_supply))
 
 findings: build
 	@for item in $(FINDINGS); do \
@@ -69,10 +73,31 @@ signoff: build
 	done; exit $$status
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: build/layout/fll_frontend.gds
+
+# Magic exits with status 0 after a script error, so the rule judges the run
+# by the GDS that the script writes last.
+build/layout/fll_frontend.gds: layout/fll_frontend.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/fll_frontend.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { echo "make layout: Magic wrote no $@; see $(@D)/magic.log" >&2; exit 1; }
+
+core: layout
+	signoff run signoff/fll_frontend.toml
+
+# ----------------------------------------------------------------------------
 # Later work
 # ----------------------------------------------------------------------------
 
-corners core model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
 
 clean:

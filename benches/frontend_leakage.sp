@@ -3,12 +3,9 @@ fll_frontend leakage testbench
 * frontend_leakage.sp    Net leakage on VC during hold
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/fll_frontend.spice
 
-.param vdd = 1.98
-.temp 125
 .options reltol=1e-5 abstol=1e-15 method=gear
 
 * ----------------------------------------------------------------------------

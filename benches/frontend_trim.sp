@@ -3,12 +3,9 @@ fll_frontend trim testbench
 * frontend_trim.sp    C0 against trim code, reset of the largest C0
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/fll_frontend.spice
 
-.param vdd = 1.8
-.temp 27
 .options reltol=1e-4
 
 * ----------------------------------------------------------------------------

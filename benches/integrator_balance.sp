@@ -3,12 +3,10 @@ integrator balance bench
 * integrator_balance.sp    VCTRL - Vbal at lock on both ranges
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/fll_integrator.spice
 .include ../circuits/fll_bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vdd   = 1.8
 .param vring = 0.9
 .param rsrc  = 10k
 .param chold = 0.25p

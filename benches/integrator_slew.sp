@@ -3,12 +3,10 @@ integrator slew bench
 * integrator_slew.sp    Slew on a differential step and the EN clamp
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/fll_integrator.spice
 .include ../circuits/fll_bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vdd   = 1.8
 .param vring = 0.9
 .param vstep = 0.1
 .param rsrc  = 10k
@@ -95,14 +93,26 @@ meas tran clamp_10m  find v(vctrl_10m) at=0.95u
 meas tran clamp_2m5  find v(vctrl_2m5) at=0.95u
 meas tran up_a_10m   when v(vctrl_10m)=0.4 rise=1
 meas tran up_b_10m   when v(vctrl_10m)=0.7 rise=1
-meas tran down_a_10m when v(vctrl_10m)=0.9 fall=1
-meas tran down_b_10m when v(vctrl_10m)=0.6 fall=1
 meas tran up_a_2m5   when v(vctrl_2m5)=0.4 rise=1
 meas tran up_b_2m5   when v(vctrl_2m5)=0.7 rise=1
-meas tran down_a_2m5 when v(vctrl_2m5)=0.9 fall=1
-meas tran down_b_2m5 when v(vctrl_2m5)=0.6 fall=1
+meas tran turn_10m   find v(vctrl_10m) at=10u
+meas tran turn_2m5   find v(vctrl_2m5) at=36u
+let from_10m = turn_10m - 0.05
+let to_10m   = turn_10m - 0.35
+let from_2m5 = turn_2m5 - 0.05
+let to_2m5   = turn_2m5 - 0.35
+set from_10m = "$&from_10m"
+set to_10m   = "$&to_10m"
+set from_2m5 = "$&from_2m5"
+set to_2m5   = "$&to_2m5"
+meas tran down_a_10m when v(vctrl_10m)=$from_10m fall=1 td=10u
+meas tran down_b_10m when v(vctrl_10m)=$to_10m   fall=1 td=10u
+meas tran down_a_2m5 when v(vctrl_2m5)=$from_2m5 fall=1 td=36u
+meas tran down_b_2m5 when v(vctrl_2m5)=$to_2m5   fall=1 td=36u
 
 * Slew in mV per 100 ns over 0.3 V of travel
+* The fall is timed from 50 mV below the level at the reversal, because the
+* small step at the slow corner reverses before VCTRL reaches 0.9 V.
 let clamp_mv_10m           = clamp_10m*1e3
 let clamp_mv_2m5           = clamp_2m5*1e3
 let slew_small_up_mv_10m   = 300/((up_b_10m - up_a_10m)/100n)
@@ -120,12 +130,22 @@ reset
 tran 10n 64u 0 20n
 meas tran up_a_10m   when v(vctrl_10m)=0.4 rise=1
 meas tran up_b_10m   when v(vctrl_10m)=0.7 rise=1
-meas tran down_a_10m when v(vctrl_10m)=0.9 fall=1
-meas tran down_b_10m when v(vctrl_10m)=0.6 fall=1
 meas tran up_a_2m5   when v(vctrl_2m5)=0.4 rise=1
 meas tran up_b_2m5   when v(vctrl_2m5)=0.7 rise=1
-meas tran down_a_2m5 when v(vctrl_2m5)=0.9 fall=1
-meas tran down_b_2m5 when v(vctrl_2m5)=0.6 fall=1
+meas tran turn_10m   find v(vctrl_10m) at=10u
+meas tran turn_2m5   find v(vctrl_2m5) at=36u
+let from_10m = turn_10m - 0.05
+let to_10m   = turn_10m - 0.35
+let from_2m5 = turn_2m5 - 0.05
+let to_2m5   = turn_2m5 - 0.35
+set from_10m = "$&from_10m"
+set to_10m   = "$&to_10m"
+set from_2m5 = "$&from_2m5"
+set to_2m5   = "$&to_2m5"
+meas tran down_a_10m when v(vctrl_10m)=$from_10m fall=1 td=10u
+meas tran down_b_10m when v(vctrl_10m)=$to_10m   fall=1 td=10u
+meas tran down_a_2m5 when v(vctrl_2m5)=$from_2m5 fall=1 td=36u
+meas tran down_b_2m5 when v(vctrl_2m5)=$to_2m5   fall=1 td=36u
 
 let slew_up_mv_10m    = 300/((up_b_10m - up_a_10m)/100n)
 let slew_down_mv_10m  = 300/((down_b_10m - down_a_10m)/100n)

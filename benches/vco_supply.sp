@@ -3,11 +3,8 @@ fll_vco supply sensitivity at fixed source-gate voltage
 * vco_supply.sp    VCO frequency against VDD with VSG held
 *-------------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/fll_vco.spice
-
-.param vdd = 1.8
 
 *-------------------------------------------------------------------------------
 * Supplies
@@ -24,8 +21,8 @@ RCTRL    vctrl_set  vctrl      20k
 CCTRL    vctrl      vdd        2p
 
 VSEL     select     0          0
-XSEL1    select     0 0 vdd_drv vdd_drv range_b sky130_fd_sc_hd__inv_2
-XSEL2    range_b    0 0 vdd_drv vdd_drv range   sky130_fd_sc_hd__inv_2
+XSEL1    select     0 0 vdd_drv vdd_drv range_b sky130_fd_sc_hd__inv_1
+XSEL2    range_b    0 0 vdd_drv vdd_drv range   sky130_fd_sc_hd__inv_1
 
 *-------------------------------------------------------------------------------
 * Block and load

@@ -12,7 +12,9 @@ clip-fll design review
 
 The plan was checked against the specification by working concrete cases through it at the worst corner. Each
 finding below names the case that fails, its severity, the change made, and the testbench or run that shows the
-change. Findings R1 to R11 came from the first check of the plan, and C1 to C3 from a second one.
+change. Findings R1 to R11 came from the first check of the plan, and C1 to C3 from a second one. S1 to S8
+came from a check of the first loop as built, with its netlists, its lock waveform, its block testbench figures
+and its measured CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -107,12 +109,254 @@ change. Findings R1 to R11 came from the first check of the plan, and C1 to C3 f
      - After every enable, CLK_OUT runs at up to five times 10 MHz for about 1 us while VCTRL slews, and no port
        says when the clock is valid.
      - major
-     - Not built yet. CLK_OUT must be held low after EN rises and released without a short pulse once a cycle
-       count that covers lock at every corner has passed, within 15 us.
-     - logic bench (not built yet, listed in signoff/pending)
+     - Revised by S6. CLK_OUT is not held off, because a hold-off counter would add about 40% to the
+       transistors of every loop run. The datasheet gives the lock time and the start-up frequency of both
+       ranges, and a READY output comes with the power-down mode.
+     - lock row on the 10 MHz range, the model's 2.5 MHz lock record and the datasheet (neither built yet)
    * - C3
      - RANGE quartered the OTA tail but not its device widths, so the load left replica density, Vbal moved by
        about 0.2 V and L nearly doubled on the 2.5 MHz range.
      - major
      - RANGE also divides the widths of the input pair and of the mirror load by four.
      - integrator_gain and integrator_balance on both ranges, stability_2m5
+   * - S1
+     - A 10 MHz loop run costs 46 s of CPU per simulated microsecond (4.6 s per output period) and a 2.5 MHz
+       run 8.8 s per period. With a trim at every temperature, fresh trims that start 20% to 27% off at the
+       passive corners and 83-period runs, the rows need about 41,000 s of CPU (86 minutes on eight cores)
+       before any fault reruns, and the accuracy_2m5 chain at slow or fast meets its 60-minute bench limit.
+     - critical
+     - The accuracy rows carry no temperature list and trim once per corner. The trim search takes its first
+       code from a front-end block run, chained runs start from a predicted state, bench limits follow the
+       measured chain and faults are aimed at short rows. CI must end within 80 minutes, measured on a clean
+       clone, and the 30-minute aim stays recorded as out of reach.
+     - CI time, CPU table in the README
+   * - S2
+     - After the 26% code step at slow and fast the loop took 27 to 33 periods to settle, which left less than
+       the 32-period window, so every testbench that trims there stopped before its window. The start value of
+       VCTRL also ignored that CINT and the VCO control device return to VDD. Going from the 1.8 V trim to
+       1.62 V leaves the source-gate voltage 180 mV short, which is 0.72 in ln f at 4 /V.
+     - major
+     - A chained run starts at the last VCTRL plus the change of VDD plus the predicted shift for the new
+       code, and its length follows the size of the step. vco_tuning gives k_VCO of 3.13 /V (tt),
+       3.38 /V (slow) and 2.65 /V (fast) on the 10 MHz range, which sets the predicted shift.
+     - accuracy and supply rows with figures at slow and fast
+   * - S3
+     - At tt the trimmed loop reads -0.37% at -40 C and +0.38% at 125 C. The linear residual of about
+       +45 ppm/K is about eleven tap joints, so the TC tap was not rebalanced after the long runs of the
+       divider were merged.
+     - major
+     - The tap is balanced again with the res_xhigh_po TC restored, over the resistor corners, and the figure
+       with the flat TC is printed beside it.
+     - accuracy_10m and accuracy_2m5 at every corner, frontend_drift_10m
+   * - S4
+     - VIN holds each sample through the next cycle, so a correction acts partly before and partly after the
+       next discharge, and the error follows e(n+1) = (1 - aL) e(n) - (1 - a) L e(n-1). With a = 0 the poles
+       are complex for L above 0.25, L = 0.42 overshoots by about 14% and L = 1 oscillates, so the planned
+       range of 0.2 to 1.0 was wrong. The stability row at tt read 55.9%, because a 4 LSB step (0.36% of the
+       period) was read against about 0.05% of ripple after a glitch from trim plates switched while charged.
+     - major
+     - L is chosen from the second-order loop with the real sample timing, 0.15 to 0.3 at every corner and
+       range. CINT of 18 units gives L of 0.214 and 0.218 (tt), 0.175 and 0.178 (slow) and 0.258 and 0.264
+       (fast) on the 10 MHz and 2.5 MHz ranges in integrator_gain. The code steps at a moment that does not
+       disturb the charged plates, the step is at least twenty times the ripple, and L is printed beside the
+       overshoot.
+     - loop_stability_10m and loop_stability_2m5 at every corner
+   * - S5
+     - At the nominal code the front end balances at 7.95 MHz (slow) and 12.69 MHz (fast) in
+       frontend_phases. Linear interpolation of VIN - VRS from a clock pair near 10 MHz reads zero drift as
+       -0.05% and +0.14%, passes a 1.20% fault as 1.00% and fails a sound 0.80% as 1.12%. Kit inverters in
+       place of the phase generator's output cells add an edge drift of their own.
+     - major
+     - A secant search finds the balance period of each temperature to 0.01%, with the phases driven through
+       sky130_fd_sc_hd__buf_2 as in the phase generator.
+     - frontend_drift_10m
+   * - S6
+     - The OTA tail is a quarter on the 2.5 MHz range, so lock takes about four times the 10 MHz figure (8 to
+       9 us). Until then CLK_OUT runs fast, starting from a quarter of the VCO's top frequency, and no port tells
+       the user when it is valid. vco_tuning puts that start at 36.5 MHz (tt) and 48.9 MHz (fast) on the 10 MHz
+       range, and at 12.1 MHz and 17.9 MHz on the 2.5 MHz range, which is up to seven times the set frequency.
+     - major
+     - No hold-off, which revises C2. The model measures lock on the 2.5 MHz range, the datasheet gives the
+       lock time and start-up frequency of both ranges, and a READY output comes with the power-down mode.
+     - the model's 2.5 MHz lock record and the datasheet (neither built yet)
+   * - S7
+     - Channel and overlap charge of the reset PMOS leave VC about 5 mV above VDD, which is 4.8 fC on C0 at tt,
+       3.8 fC at slow and 5.9 fC at fast in frontend_phases against 1 fC. The charge grows less than in
+       proportion to VDD, so it adds to the supply sensitivity.
+     - minor
+     - Open. A dummy switch or a two-step reset, unless the supply row at every corner shows that the residue
+       does not matter.
+     - frontend_phases (q_reset), supply_sensitivity row
+   * - S8
+     - The planted faults were scheduled after the parts they test, so each part would first land with no
+       fault aimed at it.
+     - minor
+     - Each fault lands with its part: the layout fault with the drawn front end, the model fault with the
+       model, and the logic fault with the logic bench.
+     - faults land with their parts
+
+2. Block testbench figures
+==========================
+
+The findings testbenches were run at the three sign-off corners with
+``signoff sim signoff/clip_fll.toml BENCH --corner CORNER``, as ``make findings`` runs them, on the circuits of
+commit 87fcd6b and the phase generator synthesised from the RTL of this change. Every figure is from the
+schematic, with the front end's estimated wire loads. The table gives the figures that bear on the findings, each
+with its budget from the plan. Where a testbench reports both ranges, the 10 MHz figure comes first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 12 12 12
+
+   * - Figure
+     - Testbench
+     - Budget
+     - tt
+     - slow
+     - fast
+   * - Loop gain L per cycle
+     - integrator_gain
+     - 0.15 to 0.3
+     - 0.214, 0.218
+     - 0.175, 0.178
+     - 0.258, 0.264
+   * - OTA gain A
+     - integrator_gain
+     - at least 40 dB at 125 C
+     - 42.7 dB
+     - 42.4 dB
+     - 41.3 dB
+   * - OTA tail over gm
+     - integrator_gain
+     - 0.2 V (target)
+     - 0.203 V
+     - 0.150 V
+     - 0.287 V
+   * - Balance point Vbal
+     - integrator_gain
+     -
+     - 0.802 V
+     - 0.564 V
+     - 1.022 V
+   * - VCTRL at the VCO's lock point
+     - vco_tuning
+     -
+     - 0.802 V
+     - 0.433 V
+     - 1.226 V
+   * - VCTRL - Vbal at the VCO's lock point
+     - vco_tuning, integrator_gain
+     - at most 30 mV
+     - +0.2 mV
+     - -131 mV (not met)
+     - +204 mV (not met)
+   * - VCTRL - Vbal with the replica current
+     - integrator_balance
+     - at most 30 mV
+     - 0.09 mV
+     - 0.20 mV
+     - 0.56 mV
+   * - Slew of VCTRL per 10 MHz cycle
+     - integrator_slew
+     - at least 40 mV
+     - 22.3 mV (not met)
+     - 13.7 mV (not met)
+     - 36.6 mV (not met)
+   * - Slew of VCTRL per 2.5 MHz cycle
+     - integrator_slew
+     - at least 40 mV
+     - 22.7 mV (not met)
+     - 13.9 mV (not met)
+     - 37.7 mV (not met)
+   * - k_VCO
+     - vco_tuning
+     - at most 8 /V
+     - 3.13, 3.40 /V
+     - 3.38, 3.60 /V
+     - 2.65, 3.13 /V
+   * - VCO at VCTRL = VSS
+     - vco_tuning
+     - below the toggle limit
+     - 146.2, 48.3 MHz
+     - 92.3, 26.9 MHz
+     - 195.6, 71.7 MHz
+   * - Phase generator on a driven clock, highest pass and lowest failure
+     - vco_tuning
+     - above the VCO at VCTRL = VSS
+     - 585, 695 MHz
+     - 310, 369 MHz
+     - 782, 930 MHz
+   * - CLK_OUT over CLK_VCO at VCTRL = VSS
+     - vco_tuning
+     - 0.25
+     - 0.2500
+     - 0.2500
+     - 0.2501
+   * - VCO at VCTRL = VDD
+     - vco_tuning
+     - above 0, below half the locked value
+     - 1.37, 1.02 MHz
+     - 0.57, 0.42 MHz
+     - 2.84, 2.18 MHz
+   * - Discharge Ron over R0
+     - frontend_phases
+     - 0.2% (target)
+     - 0.208%
+     - 0.196%
+     - 0.239%
+   * - Charge left on C0 after reset
+     - frontend_phases
+     - at most 1 fC
+     - 4.8 fC (not met)
+     - 3.8 fC (not met)
+     - 5.9 fC (not met)
+   * - Charge left on CHOLD by a sample
+     - frontend_phases
+     - at most 1 fC
+     - -0.28 fC
+     - -0.40 fC
+     - +0.11 fC
+   * - Charge drawn from C0 by the active tap
+     - frontend_phases
+     - 10 fF on the tap (target), about 9 fC
+     - 13.0 fC
+     - 14.4 fC
+     - 12.0 fC
+   * - Reset error of the largest C0 after 12.5 ns
+     - frontend_trim
+     - at most 0.01%
+     - 0.0008%
+     - 0.0075%
+     - 0.0004%
+   * - Fine step, overlap in coarse steps
+     - frontend_trim
+     - at most 0.08%, at least 1.5
+     - 0.074%, 1.52
+     - 0.079%, 1.52
+     - 0.069%, 1.56
+   * - Front-end balance at the nominal code
+     - frontend_phases
+     -
+     - 9.975, 2.471 MHz
+     - 7.947, 1.972 MHz
+     - 12.686, 3.132 MHz
+   * - Net leakage on VC, and its error on each range
+     - frontend_leakage
+     - at most 0.15% and 0.4% at ff and 125 C
+     - 0.014 nA, 0.0001%, 0.0005%
+     - 0.009 nA, 0.0001%, 0.0004%
+     - 1.38 nA, 0.014%, 0.058%
+   * - VCO supply sensitivity at a fixed source-gate voltage
+     - vco_supply
+     -
+     - 0.47, 0.32 %/V
+     - 0.72, 0.23 %/V
+     - 0.42, 0.28 %/V
+
+The slew misses follow from the doubled CINT that brought L into its range (S4). By the plan's estimate, the slew
+to the lock point plus about 20 cycles, lock from VCTRL at VSS still takes about 5 us at slow and fast on the
+10 MHz range, inside the 10 us budget, and the lock row is the figure that counts. VCTRL at the VCO's lock point
+moves against Vbal with the process and the temperature, because the OTA tail comes from a resistor-defined
+reference while the control voltage that the ring needs for 40 MHz follows the devices. Through A this is an
+input offset of 1.0 mV (slow) and 1.8 mV (fast), which the 27 C trim removes only where it does not move with
+temperature.
