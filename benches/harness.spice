@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * harness.spice    Supply, control drivers and load around clip_fll
 * ----------------------------------------------------------------------------
-* The including deck sets vsupply, range_2m5, coarse, fine, fine_next,
-* fine_step_at, enable_at, ripple_pp, ripple_hz and ripple_delay.
+* The including deck sets vsupply, range_2m5, coarse, fine, enable_at,
+* ripple_pp, ripple_hz and ripple_delay, and drives tc0_n, the complement of
+* the coarse LSB, so that a run can step it through a register.
 
 * Integration accuracy
 * The discharge width is the time reference, so its switch edges must be
@@ -27,18 +28,18 @@ Rsupply supply_pin vdd 1
 
 Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)
 Vrange_n range_n 0 {pin_n(range_2m5)}
-Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}
 Vtc1_n tc1_n 0 {pin_n(bit(coarse, 1))}
 Vtc2_n tc2_n 0 {pin_n(bit(coarse, 2))}
 Vtc3_n tc3_n 0 {pin_n(bit(coarse, 3))}
 Vtc4_n tc4_n 0 {pin_n(bit(coarse, 4))}
 Vtc5_n tc5_n 0 {pin_n(bit(coarse, 5))}
-Vtf0_n tf0_n 0 pwl(0 {pin_n(bit(fine, 0))} {fine_step_at} {pin_n(bit(fine, 0))} {fine_step_at + edge} {pin_n(bit(fine_next, 0))})
-Vtf1_n tf1_n 0 pwl(0 {pin_n(bit(fine, 1))} {fine_step_at} {pin_n(bit(fine, 1))} {fine_step_at + edge} {pin_n(bit(fine_next, 1))})
-Vtf2_n tf2_n 0 pwl(0 {pin_n(bit(fine, 2))} {fine_step_at} {pin_n(bit(fine, 2))} {fine_step_at + edge} {pin_n(bit(fine_next, 2))})
-Vtf3_n tf3_n 0 pwl(0 {pin_n(bit(fine, 3))} {fine_step_at} {pin_n(bit(fine, 3))} {fine_step_at + edge} {pin_n(bit(fine_next, 3))})
-Vtf4_n tf4_n 0 pwl(0 {pin_n(bit(fine, 4))} {fine_step_at} {pin_n(bit(fine, 4))} {fine_step_at + edge} {pin_n(bit(fine_next, 4))})
-Vtf5_n tf5_n 0 pwl(0 {pin_n(bit(fine, 5))} {fine_step_at} {pin_n(bit(fine, 5))} {fine_step_at + edge} {pin_n(bit(fine_next, 5))})
+Vtf0_n tf0_n 0 {pin_n(bit(fine, 0))}
+Vtf1_n tf1_n 0 {pin_n(bit(fine, 1))}
+Vtf2_n tf2_n 0 {pin_n(bit(fine, 2))}
+Vtf3_n tf3_n 0 {pin_n(bit(fine, 3))}
+Vtf4_n tf4_n 0 {pin_n(bit(fine, 4))}
+Vtf5_n tf5_n 0 {pin_n(bit(fine, 5))}
+
 
 Xen_drive    en_n    0 0 vdd vdd en    sky130_fd_sc_hd__inv_1
 Xrange_drive range_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1

@@ -4,10 +4,11 @@ clip_fll lock bench
 * ----------------------------------------------------------------------------
 
 .param vsupply={vdd}
-.param range_2m5=0 coarse=26 fine=32 fine_next=32 fine_step_at=1
+.param range_2m5=0 coarse=26 fine=32
 .param enable_at=200n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 
 .include benches/harness.spice
+Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}
 .include circuits/clip_fll.spice
 .include build/phase_gen/fll_phase_gen.spice
 
@@ -17,7 +18,7 @@ clip_fll lock bench
 .control
 set num_threads=1
 save v(clk_out) v(xdut.vctrl)
-tran 1n 9u 0 0.25n
+tran 1n 14u 0 0.25n
 write lock.raw v(clk_out) v(xdut.vctrl)
 .endc
 .end

@@ -4,11 +4,12 @@ clip_fll typ bench
 * ----------------------------------------------------------------------------
 
 .param vsupply={vdd}
-.param range_2m5=0 coarse=26 fine=32 fine_next=32 fine_step_at=1
+.param range_2m5=0 coarse=26 fine=32
 .param enable_at=0.2n ripple_pp=0 ripple_hz=1meg ripple_delay=0
 .param vctrl_start=0.8
 
 .include benches/harness.spice
+Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}
 .include circuits/clip_fll.spice
 .include build/phase_gen/fll_phase_gen.spice
 

@@ -1,16 +1,27 @@
 # ----------------------------------------------------------------------------
-# benches.py    Command benches that trim before they measure
+# benches.py    Command benches of the whole loop
 # ----------------------------------------------------------------------------
 
 import argparse
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from clipfll import design, loop, meter, raw, trim
+from clipfll import design, frontend, loop, meter, raw, trim, vco
 
 SUPPLY_POINTS = (1.62, 1.8, 1.98)
+ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
+
+# Start error of a run, in ln f
+CORNER_STEP = 0.01
+NOMINAL_STEP = 0.01
+
+# Stability run
+STEP_TAIL_PERIODS = 30
+STEP_DRIFT_SHARE = 0.05
+RIPPLE_WINDOW = 40
 
 
 def worst_slope_pct_per_v(points):
@@ -24,60 +35,203 @@ def worst_slope_pct_per_v(points):
     return max(slopes)
 
 
-class NotReady(RuntimeError):
-    pass
+def worst_error_pct(errors):
+    """Largest magnitude among signed errors in %."""
+    if not errors:
+        raise ValueError("no errors to judge")
+    return max(abs(error) for error in errors)
 
 
-def require_settling(bench, passives):
-    """Stop before any loop run where the chained runs are known to end before the meter's window.
+def label(value, unit):
+    return f"{value:g}{unit}".replace("-", "m").replace(".", "p")
 
-    After the large code step at the passive corners, after the code step on the
-    2.5 MHz range and after the supply step, the loop needs 27 to 33 periods to
-    settle, and the chained runs hold too few periods for the 32-period window
-    after that. The runs are stopped here until their length is set from the step.
-    """
-    if bench == "accuracy_2m5" or bench == "supply" or passives != "typ":
-        raise NotReady(f"{bench} at passives {passives}: not run yet, because the chained loop runs "
-                       "are too short to settle after the step (signoff/pending)")
+
+def corner():
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing.args[0]} is not set; run through signoff") from None
+
+
+def nominal_frequency(range_name, vdd, temp, header, netlist, workdir, restore_tc=False):
+    """Output frequency at the nominal code, from the front end's own balance."""
+    balance = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
+                               vdd=vdd, temp=temp, restore_tc=restore_tc,
+                               name=f"nominal_{range_name.lower()}_{label(temp, 'c')}")
+    return balance.frequency_hz
+
+
+# ----------------------------------------------------------------------------
+# Accuracy and supply
+# ----------------------------------------------------------------------------
+
+def chained(trimmed, best, starter, vdd, temp, step, name):
+    """A run at new conditions from the trimmed code, started where the loop is predicted to lock."""
+    expected = trimmed.frequency_hz
+    return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=loop.run_periods(step),
+                    range_name=trimmed.run.range_name, coarse=best.coarse, fine=best.fine, vdd=vdd,
+                    temp=temp, expected_hz=expected, name=name)
 
 
 def accuracy(args, header, netlist, workdir):
-    require_settling("accuracy_2m5" if args.range_name == "2M5" else "accuracy_10m",
-                     os.environ.get("SIGNOFF_RES", "typ"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd, _ = corner()
     target = design.TARGET_HZ[args.range_name]
-    best, steps, trimmed = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
-                                                    netlist, restore_tc=True)
-    if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
-        result = trimmed
-    else:
-        run = loop.rerun(trimmed, vdd=vdd, temp=temp, periods=design.LOOP_PERIODS, name="corner")
-        result = loop.simulate(run, workdir, header, netlist, restore_tc=True)
-    signed = (result.frequency_hz / target - 1) * 100
+    best, steps, trimmed, starter = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
+                                                             netlist, restore_tc=True, starter=None)
+
+    def measure(temp):
+        if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
+            return trimmed
+        run = chained(trimmed, best, starter, vdd, temp, CORNER_STEP, f"temp_{label(temp, 'c')}")
+        return loop.simulate(run, workdir, header, netlist, restore_tc=True)
+
+    results = loop.side_by_side([lambda temp=temp: measure(temp) for temp in ACCURACY_TEMPS])
+    errors = []
+    for temp, result in zip(ACCURACY_TEMPS, results):
+        signed = (result.frequency_hz / target - 1) * 100
+        errors.append(signed)
+        print(f"f_{label(temp, 'c')}_mhz = {result.frequency_hz / 1e6:.6f}")
+        print(f"signed_err_{label(temp, 'c')}_pct = {signed:.4f}")
+    # Front end alone at the trimmed code, with and without the restored TC
+    for tag, restore in (("", True), ("_flat_tc", False)) if args.range_name == "10M" else ():
+        balances = frontend.drift(header, netlist, workdir / f"frontend{tag}", vdd, restore_tc=restore,
+                                  range_name=args.range_name, coarse=best.coarse, fine=best.fine)
+        _, worst = frontend.shifts_pct({temp: result.period_s for temp, result in balances.items()})
+        print(f"frontend_drift{tag}_pct = {worst:.4f}")
     print(f"trim_f_mhz = {best.frequency_hz / 1e6:.6f}")
     print(f"trim_code = {best.code}")
-    print(f"f_mhz = {result.frequency_hz / 1e6:.6f}")
-    print(f"signed_err_pct = {signed:.4f}")
-    print(f"err_pct = {abs(signed):.4f}")
+    print(f"trim_runs = {len(steps)}")
+    print(f"err_pct = {worst_error_pct(errors):.4f}")
 
 
 def supply(args, header, netlist, workdir):
-    require_settling("supply", os.environ.get("SIGNOFF_RES", "typ"))
-    best, steps, trimmed = trim.trim_on_transistors("10M", workdir / "trim", header, netlist)
+    _, temp = corner()
+    best, steps, trimmed, starter = trim.trim_on_transistors("10M", workdir / "trim", header, netlist)
+
+    def measure(vdd):
+        if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
+            return trimmed
+        run = chained(trimmed, best, starter, vdd, temp, CORNER_STEP, f"vdd_{label(vdd, 'v')}")
+        return loop.simulate(run, workdir, header, netlist)
+
+    results = loop.side_by_side([lambda vdd=vdd: measure(vdd) for vdd in SUPPLY_POINTS])
     points = []
-    for vdd in SUPPLY_POINTS:
-        name = f"vdd_{vdd:.2f}".replace(".", "p")
-        if vdd == trim.TRIM_VDD:
-            result = trimmed
-        else:
-            run = loop.rerun(trimmed, vdd=vdd, periods=design.CHAINED_PERIODS, name=name)
-            result = loop.simulate(run, workdir, header, netlist)
+    for vdd, result in zip(SUPPLY_POINTS, results):
         points.append((vdd, result.frequency_hz))
-        print(f"f_{name}_mhz = {result.frequency_hz / 1e6:.6f}")
+        print(f"f_{label(vdd, 'v')}_mhz = {result.frequency_hz / 1e6:.6f}")
     print(f"trim_code = {best.code}")
     print(f"sens_pct_per_v = {worst_slope_pct_per_v(points):.4f}")
 
+
+# ----------------------------------------------------------------------------
+# Ripple and stability at the nominal code
+# ----------------------------------------------------------------------------
+
+def nominal_run(range_name, header, netlist, workdir, periods_for, **settings):
+    """A run at the nominal code and the corner's supply and temperature, started near lock."""
+    vdd, temp = corner()
+    expected = nominal_frequency(range_name, vdd, temp, header, netlist, workdir)
+    starter = loop.Starter(header, netlist, Path(workdir), range_name)
+    return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=periods_for(expected),
+                    range_name=range_name, vdd=vdd, temp=temp, expected_hz=expected, **settings)
+
+
+def ripple(args, header, netlist, workdir):
+    """Worse mean shift of two ripple phases against the clean run, over whole ripple periods."""
+    clean = nominal_run("10M", header, netlist, workdir,
+                        lambda expected: loop.run_periods(NOMINAL_STEP, RIPPLE_WINDOW), name="clean",
+                        window=RIPPLE_WINDOW)
+    phases = {"phase0": 0.0, "phase180": 0.5}
+    runs = [clean] + [loop.Run(**{**clean.__dict__, "name": name, "ripple_pp": design.RIPPLE_PP_V,
+                                  "ripple_phase": phase})
+                      for name, phase in phases.items()]
+    traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist)
+                                for run in runs])
+    time, signals, _ = traces[0]
+    reference = meter.measure(time, signals["v(clk_out)"], clean.vdd, RIPPLE_WINDOW)
+    shifts = []
+    for name, (time, signals, _) in zip(phases, traces[1:]):
+        rippled = meter.measure_from(time, signals["v(clk_out)"], clean.vdd,
+                                     reference.window_start_s, RIPPLE_WINDOW)
+        shift = (rippled.frequency_hz / reference.frequency_hz - 1) * 100
+        shifts.append(shift)
+        print(f"signed_shift_{name}_pct = {shift:.4f}")
+    print(f"f_clean_mhz = {reference.frequency_hz / 1e6:.6f}")
+    print(f"shift_pct = {worst_error_pct(shifts):.4f}")
+
+
+def step_response(edges, step_at, span=meter.SETTLE_SPAN, tail=16, drift_share=STEP_DRIFT_SHARE):
+    """Levels before and after a step at step_at, the overshoot in % of the step, and the periods after.
+
+    The loop counts as settled before the step when its last two span-period
+    means differ by less than drift_share of the step. A fixed tolerance would
+    judge the loop's own numerical ripple instead.
+    """
+    periods = np.diff(edges)
+    starts = edges[:-1]
+    before = periods[starts < step_at]
+    after = periods[starts >= step_at]
+    if len(before) < 2 * span or len(after) < tail + span:
+        raise meter.MeterError("too few periods on one side of the step")
+    level_before = float(before[-span:].mean())
+    level_after = float(after[-tail:].mean())
+    drift = abs(level_before - float(before[-2 * span:-span].mean()))
+    if drift > drift_share * abs(level_after - level_before):
+        raise meter.MeterError(f"the loop had not settled before the step (drift {drift / level_before:.2e} "
+                               f"against a step of {abs(level_after / level_before - 1):.2e})")
+    return level_before, level_after, meter.overshoot_pct(after, level_before, level_after), after
+
+
+def fitted_loop_gain(after, level_after, periods=12, shares=101):
+    """L and the early share a of e(n+1) = e(n) - L (a e(n) + (1 - a) e(n-1)), fitted to a step response.
+
+    a is held in [0, 1] and found on a grid, with L by least squares at each a,
+    because a free fit of both coefficients is ill-conditioned on a smooth
+    decay. The first period after the step is left out, because the new code
+    acts only from its discharge on.
+    """
+    error = np.asarray(after[1:1 + periods], dtype=float) - level_after
+    if len(error) < 4:
+        raise meter.MeterError("too few periods after the step to fit the loop gain")
+    change = error[2:] - error[1:-1]
+    best = None
+    for early in np.linspace(0.0, 1.0, shares):
+        drive = -(early * error[1:-1] + (1 - early) * error[:-2])
+        gain = float(drive @ change / (drive @ drive))
+        residual = float(np.sum((change - gain * drive) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, gain, float(early))
+    _, gain, early = best
+    if gain <= 0:
+        raise meter.MeterError(f"the step response gives no positive loop gain ({gain:.3f})")
+    return gain, early
+
+
+def stability(args, header, netlist, workdir):
+    """Overshoot after a coarse LSB step (about 1%, twenty times the ripple) on both ranges."""
+    runs = []
+    for range_name in ("10M", "2M5"):
+        settle = loop.settle_periods(NOMINAL_STEP) + 2 * meter.SETTLE_SPAN
+        runs.append(nominal_run(range_name, header, netlist, workdir,
+                                lambda expected, settle=settle: settle + STEP_TAIL_PERIODS,
+                                name=f"stability_{range_name.lower()}"))
+        runs[-1].lsb_toggle_at = settle / runs[-1].expected_hz
+    traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist)
+                                for run in runs])
+    for run, (time, signals, _) in zip(runs, traces):
+        edges = meter.rising_edges(time, signals["v(clk_out)"], run.vdd / 2, meter.HYSTERESIS * run.vdd)
+        before, after, overshoot, periods = step_response(edges, run.lsb_toggle_at)
+        gain, early = fitted_loop_gain(periods, after)
+        tag = run.range_name.lower()
+        print(f"step_{tag}_pct = {(after / before - 1) * 100:.4f}")
+        print(f"loop_gain_{tag} = {gain:.3f}")
+        print(f"early_share_{tag} = {early:.3f}")
+        print(f"overshoot_{tag}_pct = {overshoot:.3f}")
+
+
+# ----------------------------------------------------------------------------
+# Post-processing of the deck benches
+# ----------------------------------------------------------------------------
 
 def _clock(name, signals=("v(clk_out)",)):
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -91,28 +245,12 @@ def _vdd(args):
 def typ_post(args):
     """Locked frequency and supply current on both ranges."""
     vdd = _vdd(args)
-    for label in ("10m", "2m5"):
-        time, traces = _clock(f"typ_{label}.raw", ("v(clk_out)", "i(vsupply)"))
+    for tag in ("10m", "2m5"):
+        time, traces = _clock(f"typ_{tag}.raw", ("v(clk_out)", "i(vsupply)"))
         measured = meter.measure(time, traces["v(clk_out)"], vdd)
         current = -meter.window_mean(time, traces["i(vsupply)"], measured)
-        print(f"f_{label}_mhz = {measured.frequency_hz / 1e6:.6f}")
-        print(f"idd_{label}_ua = {current * 1e6:.3f}")
-
-
-def ripple_post(args):
-    """Worse mean shift of two ripple phases against the clean run, over whole ripple periods."""
-    vdd = _vdd(args)
-    time, traces = _clock("ripple_clean.raw")
-    clean = meter.measure(time, traces["v(clk_out)"], vdd, args.window)
-    shifts = []
-    for label in ("phase0", "phase180"):
-        time, traces = _clock(f"ripple_{label}.raw")
-        rippled = meter.measure_from(time, traces["v(clk_out)"], vdd, clean.window_start_s, args.window)
-        shift = (rippled.frequency_hz / clean.frequency_hz - 1) * 100
-        shifts.append(shift)
-        print(f"signed_shift_{label}_pct = {shift:.4f}")
-    print(f"f_clean_mhz = {clean.frequency_hz / 1e6:.6f}")
-    print(f"shift_pct = {max(abs(shift) for shift in shifts):.4f}")
+        print(f"f_{tag}_mhz = {measured.frequency_hz / 1e6:.6f}")
+        print(f"idd_{tag}_ua = {current * 1e6:.3f}")
 
 
 def lock_post(args):
@@ -125,57 +263,31 @@ def lock_post(args):
     print(f"time_us = {settled * 1e6:.4f}")
 
 
-def step_response(edges, step_at, span=meter.SETTLE_SPAN, tail=16):
-    """Periods before and after a step at step_at, and the overshoot of the response in %."""
-    periods = np.diff(edges)
-    starts = edges[:-1]
-    before = periods[starts < step_at]
-    after = periods[starts >= step_at]
-    if len(before) < 2 * span or len(after) < tail + span:
-        raise meter.MeterError("too few periods on one side of the step")
-    if meter.settled_index(before[-2 * span:], span) is None:
-        raise meter.MeterError("the loop had not settled before the step")
-    level_before = float(before[-span:].mean())
-    level_after = float(after[-tail:].mean())
-    return level_before, level_after, meter.overshoot_pct(after, level_before, level_after)
-
-
-def stability_post(args):
-    vdd = _vdd(args)
-    for label, step_at in (("10m", args.step_10m), ("2m5", args.step_2m5)):
-        time, traces = _clock(f"stability_{label}.raw")
-        edges = meter.rising_edges(time, traces["v(clk_out)"], vdd / 2, meter.HYSTERESIS * vdd)
-        before, after, overshoot = step_response(edges, step_at)
-        print(f"step_{label}_pct = {(before / after - 1) * 100:.4f}")
-        print(f"overshoot_{label}_pct = {overshoot:.3f}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="clip-fll command benches")
     commands = parser.add_subparsers(dest="bench", required=True)
     accuracy_parser = commands.add_parser("accuracy")
     accuracy_parser.add_argument("--range", dest="range_name", required=True,
                                  choices=sorted(design.TARGET_HZ))
-    commands.add_parser("supply")
-    posts = {"typ-post": typ_post, "ripple-post": ripple_post, "lock-post": lock_post,
-             "stability-post": stability_post}
+    for name in ("supply", "ripple", "stability"):
+        commands.add_parser(name)
+    posts = {"typ-post": typ_post, "lock-post": lock_post}
     for name in posts:
         post = commands.add_parser(name)
         post.add_argument("--vdd", type=float, default=1.8)
-    commands.choices["ripple-post"].add_argument("--window", type=int, default=40)
     commands.choices["lock-post"].add_argument("--tolerance", type=float, default=0.005)
     commands.choices["lock-post"].add_argument("--enable-at", type=float, required=True)
-    commands.choices["stability-post"].add_argument("--step-10m", type=float, required=True)
-    commands.choices["stability-post"].add_argument("--step-2m5", type=float, required=True)
     args = parser.parse_args(argv)
 
+    benches = {"accuracy": accuracy, "supply": supply, "ripple": ripple, "stability": stability}
     try:
         if args.bench in posts:
             posts[args.bench](args)
             return 0
         header, netlist, workdir = trim.signoff_paths()
-        {"accuracy": accuracy, "supply": supply}[args.bench](args, header, netlist, workdir)
-    except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError, NotReady) as error:
+        benches[args.bench](args, header, netlist, workdir)
+    except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError, vco.VcoError,
+            frontend.BalanceError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

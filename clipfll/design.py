@@ -9,22 +9,35 @@ NOMINAL_COARSE = 26
 NOMINAL_FINE   = 32
 CODE_MAX       = 63
 
-# Capacitance on VC against code, from the front-end trim testbench at tt
-C_FIXED_F      = 0.719e-12
-C_COARSE_F     = 10.64e-15
-C_FINE_F       = 0.30e-15
+# Capacitance on VC against code, from the front-end trim testbench at tt on
+# the extracted front end (codes 0/0, 26/32 and 63/63)
+C_FIXED_F      = 0.695e-12
+C_COARSE_F     = 11.5e-15
+C_FINE_F       = 0.254e-15
 
 # Loop start
 DIVIDER_RATIO  = 0.497
 VCTRL_GUESS    = {"10M": 0.8, "2M5": 0.8}
+VCTRL_OFFSET   = {"10M": 0.0, "2M5": 0.0}
+
+# Loop run length
+# A run holds the periods to settle from its predicted start error, the
+# meter's two settling spans and its window. The loop's slower pole decays by
+# about 0.78 per output period at L = 0.22, and a slower tail of VRS and the
+# plates stretches that to about exp(-DECAY_PER_PERIOD). Even a run started
+# at the locked VCTRL starts about START_ERROR off in ln f, because VIN, VRS
+# and the plates start from the operating point.
+SETTLED_STEP   = 2e-4
+DECAY_PER_PERIOD = 0.2
+START_ERROR    = 0.006
+RUN_MARGIN_PERIODS = 4
+CONTINUATIONS  = 1
 
 # Loop run
-LOOP_PERIODS   = 64
-CHAINED_PERIODS = 58
-FRESH_MARGIN   = 1.3
 TRAN_STEP_S    = 1e-9
 MAX_STEP_S     = {"10M": 0.25e-9, "2M5": 0.5e-9}
 ENABLE_AT_S    = 0.2e-9
+EDGE_S         = 0.2e-9
 SUPPLY_OHMS    = 1.0
 CLK_OUT_LOAD_F = 20e-15
 

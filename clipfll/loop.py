@@ -2,13 +2,17 @@
 # loop.py    Whole-loop ngspice runs of clip_fll
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from clipfll import design, meter, raw
+import numpy as np
+
+from clipfll import design, meter, raw, vco
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits/clip_fll.spice"
@@ -29,21 +33,20 @@ class LoopError(RuntimeError):
 
 @dataclass
 class Run:
+    vctrl: float
+    periods: int
     range_name: str = "10M"
     coarse: int = design.NOMINAL_COARSE
     fine: int = design.NOMINAL_FINE
     vdd: float = 1.8
     temp: float | None = None
-    periods: int = design.LOOP_PERIODS
-    vctrl: float | None = None
     window: int = meter.WINDOW
     ripple_pp: float = 0.0
-    ripple_hz: float = 1e6
+    ripple_hz: float = design.RIPPLE_HZ
     ripple_phase: float = 0.0
-    fine_step_at: float | None = None
-    fine_step_to: int | None = None
+    lsb_toggle_at: float = 0.0
     name: str = "loop"
-    extra_saves: list = field(default_factory=list)
+    expected_hz: float | None = None
 
 
 @dataclass
@@ -54,16 +57,28 @@ class Result:
     vctrl_final: float
     measurement: meter.Measurement
     raw_path: Path
+    runs: int = 1
 
 
 def period_s(range_name):
     return 1.0 / design.TARGET_HZ[range_name]
 
 
+def settle_periods(step):
+    """Output periods for a start |step| off in ln f to settle, and for the meter to see it."""
+    settle = math.log(max(abs(step), design.SETTLED_STEP) / design.SETTLED_STEP) / design.DECAY_PER_PERIOD
+    return int(math.ceil(settle)) + 2 * meter.SETTLE_SPAN
+
+
+def run_periods(step, window=meter.WINDOW):
+    """Output periods for a run whose start is |step| off in ln f: settling, the test spans and the window."""
+    return settle_periods(step) + window + design.RUN_MARGIN_PERIODS
+
+
 def tc_netlist(netlist, workdir):
     """Copy the cell netlist with res_xhigh_po swapped for the TC-restored copy."""
     if not XHIGH_TC.is_file():
-        raise LoopError(f"{XHIGH_TC} is missing (make models)")
+        raise LoopError(f"{XHIGH_TC} is missing (make build)")
     text = Path(netlist).read_text()
     swapped, count = re.subn(rf"\b{XHIGH_KIT}(_\dp\d\d)?\b",
                              lambda match: "xhigh_po_tc" + (match.group(1) or ""), text)
@@ -74,34 +89,49 @@ def tc_netlist(netlist, workdir):
     return path
 
 
+def lsb_driver(run):
+    """The coarse LSB's complement: a fixed level, or a register that toggles it at lsb_toggle_at.
+
+    The register takes the step on the falling edge of CLK_OUT, which falls
+    inside the reset, so the switched plate is recharged from VDD and no charged
+    plate is switched while C0 discharges or is sampled. It clears with EN, so
+    it starts from an even code.
+    """
+    if not run.lsb_toggle_at:
+        return ["Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}"]
+    if run.coarse % 2:
+        raise LoopError(f"{run.name}: the LSB step register clears to an even code, not {run.coarse}")
+    at = run.lsb_toggle_at
+    return [f"Vtc0_request tc0_request 0 pwl(0 0 {at:.6g} 0 {at + design.EDGE_S:.6g} {{vsupply}})",
+            "Xtc0_register clk_out tc0_request en 0 0 vdd vdd tc0_held sky130_fd_sc_hd__dfrtn_1",
+            "Xtc0_held_n tc0_held 0 0 vdd vdd tc0_n sky130_fd_sc_hd__inv_1"]
+
+
 def deck(run, header, netlist):
     """The loop deck: the harness around clip_fll, started near lock from .ic."""
-    # A fresh start may sit a quarter off target at a passive corner
-    fresh = run.vctrl is None
-    tstop = run.periods * period_s(run.range_name) * (design.FRESH_MARGIN if fresh else 1.0)
-    vctrl = design.VCTRL_GUESS[run.range_name] if fresh else run.vctrl
+    # A run at an off-target code or corner runs longer or shorter in time
+    expected = run.expected_hz or design.TARGET_HZ[run.range_name]
+    tstop = run.periods / expected
     vr = run.vdd * design.DIVIDER_RATIO
-    fine_next = run.fine if run.fine_step_to is None else run.fine_step_to
-    step_at = tstop * 2 if run.fine_step_at is None else run.fine_step_at
-    saves = " ".join(["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"] + run.extra_saves)
+    saves = " ".join(["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"])
     params = {"vsupply": run.vdd, "range_2m5": int(run.range_name == "2M5"),
-              "coarse": run.coarse, "fine": run.fine, "fine_next": fine_next,
-              "fine_step_at": step_at, "enable_at": design.ENABLE_AT_S,
-              "ripple_pp": run.ripple_pp, "ripple_hz": run.ripple_hz,
-              "ripple_delay": run.ripple_phase / run.ripple_hz}
+              "coarse": run.coarse, "fine": run.fine,
+              "enable_at": design.ENABLE_AT_S, "ripple_pp": run.ripple_pp,
+              "ripple_hz": run.ripple_hz, "ripple_delay": run.ripple_phase / run.ripple_hz}
     lines = [f"clip_fll loop run {run.name}", f".include {header}"]
     if run.temp is not None:
         lines.append(f".temp {run.temp:g}")
     lines += [f".param {name}={value:g}" for name, value in params.items()]
     lines += [f".include {netlist}",
               f".include {HARNESS}",
+              *lsb_driver(run),
               f".include {TOP}",
               f".include {PHASE_GEN}",
-              f".ic v(xdut.vctrl)={vctrl:g} v(xdut.vin)={vr:g} v(xdut.xvco.ring1)=0",
+              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vr:.5f} v(xdut.xvco.ring1)=0",
               ".control",
               "set num_threads=1",
               f"save {saves}",
-              f"tran {design.TRAN_STEP_S:g} {tstop:g} 0 {design.MAX_STEP_S[run.range_name]:g}",
+              f"tran {design.TRAN_STEP_S:g} {tstop:.6g} 0 {design.MAX_STEP_S[run.range_name]:g}",
               f"write {run.name}.raw {saves}",
               ".endc",
               ".end",
@@ -109,19 +139,27 @@ def deck(run, header, netlist):
     return "\n".join(lines)
 
 
-def simulate(run, workdir, header, netlist, restore_tc=False):
-    """Run one loop deck in workdir and return the meter's result on CLK_OUT."""
+def prepare(workdir, netlist, restore_tc):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    cells = tc_netlist(netlist, workdir) if restore_tc else Path(netlist)
+    return workdir, (tc_netlist(netlist, workdir) if restore_tc else Path(netlist))
+
+
+def trace(run, workdir, header, netlist, restore_tc=False):
+    """Run one loop deck and return its time, traces and raw file, unmeasured."""
+    workdir, cells = prepare(workdir, netlist, restore_tc)
+    (time, traces), raw_path = _run_once(run, workdir, header, cells)
+    return time, traces, raw_path
+
+
+def _run_once(run, workdir, header, cells):
     deck_path = workdir / f"{run.name}.sp"
     deck_path.write_text(deck(run, Path(header).resolve(), cells.resolve()))
     log_path = workdir / f"{run.name}.log"
     raw_path = workdir / f"{run.name}.raw"
     if raw_path.exists():
         raw_path.unlink()
-
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
@@ -129,17 +167,87 @@ def simulate(run, workdir, header, netlist, restore_tc=False):
     text = log_path.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\s*Error", text, re.M) or "aborted" in text:
         raise LoopError(f"ngspice failed on {deck_path} (exit {done.returncode}); see {log_path}")
+    return raw.read(raw_path, ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]), raw_path
 
-    time, traces = raw.read(raw_path, ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"])
-    try:
-        measured = meter.measure(time, traces["v(clk_out)"], run.vdd, run.window)
-    except meter.MeterError as error:
-        raise LoopError(f"{run.name}: {error}") from None
+
+def simulate(run, workdir, header, netlist, restore_tc=False):
+    """Run one loop deck in workdir and return the meter's result on CLK_OUT.
+
+    A run that ends before its settled window is continued once, as a new run
+    from its final VCTRL, which is then close to lock.
+    """
+    workdir, cells = prepare(workdir, netlist, restore_tc)
+    runs = 0
+    while True:
+        runs += 1
+        (time, traces), raw_path = _run_once(run, workdir, header, cells)
+        try:
+            measured = meter.measure(time, traces["v(clk_out)"], run.vdd, run.window)
+            break
+        except meter.ShortWindow as error:
+            if runs > design.CONTINUATIONS:
+                raise LoopError(f"{run.name}: {error}") from None
+            edges = meter.rising_edges(time, traces["v(clk_out)"], run.vdd / 2,
+                                       meter.HYSTERESIS * run.vdd)
+            last_hz = 1.0 / float(np.diff(edges[-9:]).mean()) if len(edges) > 9 else None
+            run = replace(run, vctrl=float(traces["v(xdut.vctrl)"][-1]), name=f"{run.name}_more",
+                          periods=run_periods(design.SETTLED_STEP * 20), expected_hz=last_hz)
+        except meter.MeterError as error:
+            raise LoopError(f"{run.name}: {error}") from None
     current = -meter.window_mean(time, traces["i(vsupply)"], measured)
     return Result(run, measured.frequency_hz, current, float(traces["v(xdut.vctrl)"][-1]),
-                  measured, raw_path)
+                  measured, raw_path, runs)
 
 
-def rerun(result, **changes):
-    """The same run with changes, starting from the last run's final VCTRL."""
-    return replace(result.run, vctrl=result.vctrl_final, **changes)
+def side_by_side(jobs):
+    """Independent jobs (callables) at once, one ngspice process each; results in order."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# ----------------------------------------------------------------------------
+# Start state
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Starter:
+    """Predicts the locked VCTRL of a run from VCO block runs and the loop's own offset.
+
+    The offset is the locked loop's VCTRL less the VCO block's VCTRL for the same
+    frequency. It comes from the loading of CLK_VCO and the phase generator's
+    supply draw, and is learnt from every finished run.
+    """
+    header: Path
+    netlist: Path
+    workdir: Path
+    range_name: str
+    offset: float = None
+    tuning: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.offset is None:
+            self.offset = design.VCTRL_OFFSET[self.range_name]
+
+    def _tuning(self, vdd, temp, f_out_hz):
+        key = (round(vdd, 4), round(temp, 2))
+        if key not in self.tuning:
+            name = f"vco_{self.range_name}_{vdd:.2f}v_{temp:g}c".replace(".", "p").replace("-", "m")
+            vctrl, gain = vco.lock_vctrl(self.header, self.netlist, self.workdir, self.range_name, vdd,
+                                         temp, f_out_hz, name=name)
+            self.tuning[key] = (vctrl, gain, f_out_hz)
+        return self.tuning[key]
+
+    def block_vctrl(self, vdd, temp, f_out_hz):
+        vctrl, gain, f_ref = self._tuning(vdd, temp, f_out_hz)
+        return vctrl + math.log(f_ref / f_out_hz) / gain
+
+    def start(self, vdd, temp, f_out_hz):
+        return self.block_vctrl(vdd, temp, f_out_hz) + self.offset
+
+    def learn(self, result):
+        run = result.run
+        if run.temp is None:
+            raise LoopError(f"{run.name}: a run that teaches the start offset must set its temperature")
+        self.offset = result.vctrl_final - self.block_vctrl(run.vdd, run.temp, result.frequency_hz)
+        return self.offset

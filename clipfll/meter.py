@@ -20,6 +20,10 @@ class MeterError(RuntimeError):
     pass
 
 
+class ShortWindow(MeterError):
+    """The run ended before a settled window of the asked length."""
+
+
 @dataclass
 class Measurement:
     frequency_hz: float
@@ -77,9 +81,9 @@ def measure(time, value, vdd, window=WINDOW, span=SETTLE_SPAN, tolerance=SETTLE_
     periods = np.diff(edges)
     start = settled_index(periods, span, tolerance)
     if start is None:
-        raise MeterError(f"the period never settled to {tolerance:.0e} over {span} periods")
+        raise ShortWindow(f"the period never settled to {tolerance:.0e} over {span} periods")
     if start + window > len(periods):
-        raise MeterError(f"settled after {start} periods, which leaves {len(periods) - start} "
+        raise ShortWindow(f"settled after {start} periods, which leaves {len(periods) - start} "
                          f"of the {window} window periods")
     chosen = periods[start:start + window]
     period = float(chosen.mean())

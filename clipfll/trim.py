@@ -3,17 +3,24 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from clipfll import design, loop
+from clipfll import design, frontend, loop, vco
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 MAX_RUNS = 3
-GOOD_ENOUGH = 4e-4
+# Half the largest fine step of the drawn bank
+GOOD_ENOUGH = 6e-4
+
+# Start error of a run, in ln f: the first from the front end's prediction,
+# later ones a share of the predicted code step on top of the usual start error
+FIRST_RUN_STEP = 0.01
+PREDICTION_SHARE = 0.1
 
 
 class TrimError(RuntimeError):
@@ -35,8 +42,17 @@ def capacitance(coarse, fine):
     return design.C_FIXED_F + coarse * design.C_COARSE_F + fine * design.C_FINE_F
 
 
-def code_for(target_f):
-    """Coarse and fine codes whose nominal capacitance is nearest target_f, fine kept mid-range."""
+def code_for(target_f, coarse=None):
+    """Coarse and fine codes whose nominal capacitance is nearest target_f.
+
+    A given coarse code is kept while the fine bank reaches the target, because
+    the drawn coarse steps differ from their nominal size where small bits turn
+    off and a large one on. Otherwise the fine code is kept mid-range.
+    """
+    if coarse is not None:
+        fine = round((target_f - design.C_FIXED_F - coarse * design.C_COARSE_F) / design.C_FINE_F)
+        if 0 <= fine <= design.CODE_MAX:
+            return coarse, fine
     middle = (design.CODE_MAX + 1) // 2
     coarse = round((target_f - design.C_FIXED_F - middle * design.C_FINE_F) / design.C_COARSE_F)
     coarse = min(max(coarse, 0), design.CODE_MAX)
@@ -72,7 +88,7 @@ def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE
         steps.append(Step(code[0], code[1], frequency))
         if abs(frequency / target_hz - 1) < GOOD_ENOUGH:
             break
-        code = code_for(predict(steps, target_hz))
+        code = code_for(predict(steps, target_hz), coarse=steps[-1].coarse)
         if any((step.coarse, step.fine) == code for step in steps):
             break
     best = min(steps, key=lambda step: abs(step.frequency_hz / target_hz - 1))
@@ -83,23 +99,41 @@ def error_pct(frequency_hz, target_hz):
     return abs(frequency_hz / target_hz - 1) * 100
 
 
-def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False):
-    """The trim at 27 C and 1.8 V; returns the best step, all steps and the last loop result."""
+def first_code(range_name, workdir, header, netlist, restore_tc=False):
+    """Code whose capacitance brings the front end's own balance at 27 C and 1.8 V to the target."""
+    balance = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
+                               vdd=TRIM_VDD, temp=TRIM_TEMP, restore_tc=restore_tc,
+                               name=f"balance_{range_name.lower()}")
+    nominal = capacitance(design.NOMINAL_COARSE, design.NOMINAL_FINE)
+    return code_for(nominal * balance.frequency_hz / design.TARGET_HZ[range_name])
+
+
+def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, starter=None):
+    """The trim at 27 C and 1.8 V; returns the best step, all steps, its loop result and the starter."""
+    target = design.TARGET_HZ[range_name]
+    starter = starter or loop.Starter(header, netlist, Path(workdir), range_name)
     results = {}
-    last = {"vctrl": None}
+    last = {"frequency": None}
 
     def measure(coarse, fine):
-        periods = design.LOOP_PERIODS if last["vctrl"] is None else design.CHAINED_PERIODS
-        run = loop.Run(range_name=range_name, coarse=coarse, fine=fine, vdd=TRIM_VDD,
-                       temp=TRIM_TEMP, vctrl=last["vctrl"], periods=periods,
+        if last["frequency"] is None:
+            expected, step = target, FIRST_RUN_STEP
+        else:
+            expected = last["frequency"] * capacitance(*last["code"]) / capacitance(coarse, fine)
+            step = PREDICTION_SHARE * abs(math.log(expected / last["frequency"])) + design.START_ERROR
+        run = loop.Run(vctrl=starter.start(TRIM_VDD, TRIM_TEMP, expected),
+                       periods=loop.run_periods(step), range_name=range_name, coarse=coarse,
+                       fine=fine, vdd=TRIM_VDD, temp=TRIM_TEMP, expected_hz=expected,
                        name=f"trim{len(results) + 1}")
         result = loop.simulate(run, workdir, header, netlist, restore_tc)
+        starter.learn(result)
         results[(coarse, fine)] = result
-        last["vctrl"] = result.vctrl_final
+        last.update(frequency=result.frequency_hz, code=(coarse, fine))
         return result.frequency_hz
 
-    best, steps = search(measure, design.TARGET_HZ[range_name])
-    return best, steps, results[(best.coarse, best.fine)]
+    first = first_code(range_name, workdir, header, netlist, restore_tc)
+    best, steps = search(measure, target, first=first)
+    return best, steps, results[(best.coarse, best.fine)], starter
 
 
 def report(steps, target_hz, out):
@@ -125,8 +159,8 @@ def main(argv=None):
     header, netlist, workdir = signoff_paths()
     target = design.TARGET_HZ[args.range_name]
     try:
-        best, steps, result = trim_on_transistors(args.range_name, workdir, header, netlist)
-    except (loop.LoopError, TrimError) as error:
+        best, steps, result, _ = trim_on_transistors(args.range_name, workdir, header, netlist)
+    except (loop.LoopError, TrimError, vco.VcoError, frontend.BalanceError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 

@@ -50,6 +50,27 @@ def test_search_stops_when_close():
     assert len(calls) == 1
 
 
+def test_search_keeps_the_coarse_code_within_fine_reach():
+    calls = []
+
+    def measure(coarse, fine):
+        calls.append((coarse, fine))
+        # Irregular coarse steps, as drawn: every odd coarse code carries 4 fF more
+        c_true = trim.capacitance(coarse, fine) + 4e-15 * (coarse % 2)
+        return 10.05e6 * trim.capacitance(27, 38) / c_true
+
+    best, steps = trim.search(measure, 10e6, first=(27, 38))
+    assert all(coarse == 27 for coarse, _ in calls)
+    assert calls[1][1] > 38
+    assert trim.error_pct(best.frequency_hz, 10e6) < 0.05
+
+
+def test_coarse_code_changes_when_the_fine_bank_runs_out():
+    target = trim.capacitance(30, 32)
+    assert trim.code_for(target, coarse=20)[0] != 20
+    assert trim.code_for(trim.capacitance(20, 60), coarse=20) == (20, 60)
+
+
 def test_dead_loop_fails():
     with pytest.raises(trim.TrimError):
         trim.search(lambda coarse, fine: 0.0, 10e6)
@@ -93,8 +114,8 @@ def test_step_response_overshoot_both_directions(sign):
     before = np.full(20, 100e-9)
     response = 100e-9 + sign * 1e-9 * (1 - 1.3 * 0.5 ** np.arange(40) * np.cos(np.arange(40)))
     response[:2] = 100e-9 + sign * np.array([0.5e-9, 1.3e-9])
-    level_before, level_after, overshoot = benches.step_response(_edges(np.concatenate([before, response])),
-                                                                 step_at=20 * 100e-9 - 1e-12)
+    level_before, level_after, overshoot, _ = benches.step_response(_edges(np.concatenate([before, response])),
+                                                                    step_at=20 * 100e-9 - 1e-12)
     assert level_before == pytest.approx(100e-9)
     assert level_after == pytest.approx(100e-9 + sign * 1e-9, rel=1e-4)
     assert overshoot == pytest.approx(30.0, abs=0.5)
@@ -105,14 +126,3 @@ def test_step_response_needs_settled_start():
     after = np.full(40, 101e-9)
     with pytest.raises(meter.MeterError, match="not settled"):
         benches.step_response(_edges(np.concatenate([before, after])), step_at=before.sum() - 1e-12)
-
-
-@pytest.mark.parametrize("bench, passives", [("accuracy_2m5", "typ"), ("supply", "typ"),
-                                             ("accuracy_10m", "high"), ("accuracy_10m", "low")])
-def test_unready_cases_stop_before_simulating(bench, passives):
-    with pytest.raises(benches.NotReady, match="not run yet"):
-        benches.require_settling(bench, passives)
-
-
-def test_typical_10m_accuracy_runs():
-    benches.require_settling("accuracy_10m", "typ")

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------------
+# test_benches.py    Loop gain fit, worst picks and run lengths
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from clipfll import benches, design, loop, meter, vco
+
+
+def second_order(gain, early, start=1e-9, count=20):
+    """Period errors of e(n+1) = e(n) - L (a e(n) + (1 - a) e(n-1)) after a step."""
+    error = [start, start * (1 - early * gain)]
+    for _ in range(count - 2):
+        error.append((1 - early * gain) * error[-1] - (1 - early) * gain * error[-2])
+    return np.array(error)
+
+
+@pytest.mark.parametrize("gain, early", [(0.22, 0.0), (0.3, 0.4), (0.15, 0.8), (0.22, 1.0), (0.6, 0.1)])
+def test_loop_gain_fit_recovers_known_loop(gain, early):
+    level = 101e-9
+    after = np.concatenate([[100e-9], level + second_order(gain, early)])
+    fitted, share = benches.fitted_loop_gain(after, level)
+    assert fitted == pytest.approx(gain, rel=1e-6)
+    assert share == pytest.approx(early, abs=1e-9)
+
+
+def test_loop_gain_fit_ignores_the_step_period():
+    level = 101e-9
+    after = np.concatenate([[50e-9], level + second_order(0.25, 0.2)])
+    assert benches.fitted_loop_gain(after, level)[0] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_loop_gain_fit_refuses_a_growing_error():
+    level = 100e-9
+    after = level + 1e-12 * 1.5 ** np.arange(14)
+    with pytest.raises(meter.MeterError):
+        benches.fitted_loop_gain(after, level)
+    after = level - 1e-12 * 1.5 ** np.arange(14)
+    with pytest.raises(meter.MeterError):
+        benches.fitted_loop_gain(after, level)
+
+
+def test_loop_gain_fit_needs_periods():
+    with pytest.raises(meter.MeterError, match="too few"):
+        benches.fitted_loop_gain(np.full(4, 100e-9), 100e-9)
+
+
+@pytest.mark.parametrize("errors", [[-0.37, 0.02, 0.38], [0.38, 0.02, -0.37], [-0.9, 0.1, 0.5]])
+def test_worst_error_in_both_orders(errors):
+    worst = max(abs(error) for error in errors)
+    assert benches.worst_error_pct(errors) == worst
+    assert benches.worst_error_pct(list(reversed(errors))) == worst
+
+
+def test_worst_error_of_nothing_fails():
+    with pytest.raises(ValueError):
+        benches.worst_error_pct([])
+
+
+def test_run_length_follows_the_step():
+    lengths = [loop.run_periods(step) for step in (0.0, 1e-3, 1e-2, 0.1)]
+    assert lengths == sorted(lengths)
+    assert lengths[0] == 2 * meter.SETTLE_SPAN + meter.WINDOW + design.RUN_MARGIN_PERIODS
+    assert loop.run_periods(-1e-2) == loop.run_periods(1e-2)
+    assert loop.run_periods(1e-2, window=40) == loop.run_periods(1e-2) + 8
+
+
+def test_tuning_line_through_two_points():
+    # f = 40 MHz exp(-3 (v - 0.8)), so 10 MHz sits ln(4)/3 above 0.8 V
+    freqs = [40e6 * np.exp(-3 * (v - 0.8)) for v in (0.8, 0.84)]
+    assert vco.through((0.8, 0.84), freqs, 10e6) == pytest.approx(0.8 + np.log(4) / 3)
+    assert vco.through((0.84, 0.8), freqs[::-1], 10e6) == pytest.approx(0.8 + np.log(4) / 3)
+
+
+def test_tuning_line_needs_two_frequencies():
+    with pytest.raises(vco.VcoError):
+        vco.through((0.8, 0.84), [40e6, 40e6], 10e6)
+    with pytest.raises(vco.VcoError):
+        vco.through((0.8, 0.84), [np.nan, 40e6], 10e6)
+
+
+def test_lsb_register_only_on_even_codes():
+    run = loop.Run(vctrl=0.8, periods=60, coarse=27, lsb_toggle_at=4e-6)
+    with pytest.raises(loop.LoopError, match="even"):
+        loop.lsb_driver(run)
+    assert loop.lsb_driver(loop.Run(vctrl=0.8, periods=60))[0].startswith("Vtc0_n")
+    assert any("dfrtn" in line for line in loop.lsb_driver(loop.Run(vctrl=0.8, periods=60,
+                                                                      lsb_toggle_at=4e-6)))

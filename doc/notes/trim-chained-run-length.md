@@ -8,10 +8,11 @@ at those corners (accuracy_10m, accuracy_2m5, supply and the trim row) then gave
 
 At the typical corner the step is small, the loop settles within 20 periods, and the same runs measure.
 
-The fix is not made yet. A chained run must hold the fresh run's length whenever the predicted code moves C0 by
-more than a few percent, or the search must start from a code predicted for the corner.
-
-Until the run lengths follow the step, the command testbenches stop before their first loop run in the cases that
-cannot give a figure: accuracy_10m at the slow and fast corners, accuracy_2m5 everywhere and supply everywhere.
-Each such run exits with that reason, and the rows stand in signoff/pending. The supply testbench shares the
-fault, because its 1.62 V run after the 1.8 V trim needed 33 periods to settle at the typical corner.
+Every loop run now starts from a predicted state and its length follows the predicted start error. The trim
+search takes its first code from the front end's own balance at 27 C and 1.8 V (clipfll/frontend.py), so it lands
+within about 1% and needs two loop runs. Each run starts with VCTRL at the VCO block's own VCTRL for the expected
+frequency at the run's supply and temperature (clipfll/vco.py, a few seconds of CPU), plus the offset of the
+locked loop against the VCO block learnt from the run before. The run holds the periods that an error of that
+size needs to decay at about 0.78 per period, the meter's two settling spans and its window. A run that still ends
+before its window is continued once from its final VCTRL, and a second shortfall fails the testbench with its
+reason. The stop before the first loop run is gone.
