@@ -18,7 +18,7 @@ Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}
 .control
 set num_threads=1
 save v(clk_out) v(xdut.vctrl)
-tran 1n 14u 0 0.25n
+tran 1n 11u 0 0.25n
 write lock.raw v(clk_out) v(xdut.vctrl)
 .endc
 .end

@@ -23,12 +23,12 @@ VCTRL_OFFSET   = {"10M": 0.0, "2M5": 0.0}
 # Loop run length
 # A run holds the periods to settle from its predicted start error, the
 # meter's two settling spans and its window. The loop's slower pole decays by
-# about 0.78 per output period at L = 0.22, and a slower tail of VRS and the
-# plates stretches that to about exp(-DECAY_PER_PERIOD). Even a run started
+# 0.78 to 0.83 per output period at L of 0.22 to 0.17, and a slower tail of VRS
+# and the plates stretches that to about exp(-DECAY_PER_PERIOD). Even a run started
 # at the locked VCTRL starts about START_ERROR off in ln f, because VIN, VRS
 # and the plates start from the operating point.
 SETTLED_STEP   = 2e-4
-DECAY_PER_PERIOD = 0.2
+DECAY_PER_PERIOD = 0.17
 START_ERROR    = 0.006
 RUN_MARGIN_PERIODS = 4
 CONTINUATIONS  = 1
