@@ -6,6 +6,6 @@ act one cycle late, and the loop is then second order with complex poles above L
 showed about 20% of overshoot in the eight-period means.
 
 CINT is now eighteen units (17.6 pF). integrator_gain reads L = 0.175 at slow, 0.215 at tt and 0.26 at fast, inside
-0.15 to 0.3 on both ranges. The slew rate halves with it, so the lock takes about twice as long (3.6 us at the fast
-corner and 3.7 us at the slow corner, lock testbench on the extracted front end), and the lock deck now runs
+0.15 to 0.3 on both ranges. The slew rate halves with it, so the lock takes about twice as long (lock testbench: 3.6 us at the fast
+corner with the schematic front end, 3.7 us at the slow corner with the extracted one), and the lock deck now runs
 11 us so that the final frequency still has its settled window.
