@@ -136,17 +136,22 @@ and its measured CPU time.
        VCTRL also ignored that CINT and the VCO control device return to VDD. Going from the 1.8 V trim to
        1.62 V leaves the source-gate voltage 180 mV short, which is 0.72 in ln f at 4 /V.
      - major
-     - A chained run starts at the last VCTRL plus the change of VDD plus the predicted shift for the new
-       code, and its length follows the size of the step. vco_tuning gives k_VCO of 3.13 /V (tt),
-       3.38 /V (slow) and 2.65 /V (fast) on the 10 MHz range, which sets the predicted shift.
+     - Every loop run starts with VCTRL where the VCO block alone runs at the expected frequency at the run's
+       own supply and temperature, plus the offset of the locked loop against the VCO block learnt from the
+       run before, so the change of VDD and the code step are both in the prediction. The trim search takes
+       its first code from the front end's own balance. A run's length follows its predicted start error, and
+       a run that still ends short is continued once from its final state.
      - accuracy and supply rows with figures at slow and fast
    * - S3
      - At tt the trimmed loop reads -0.37% at -40 C and +0.38% at 125 C. The linear residual of about
        +45 ppm/K is about eleven tap joints, so the TC tap was not rebalanced after the long runs of the
        divider were merged.
      - major
-     - The tap is balanced again with the res_xhigh_po TC restored, over the resistor corners, and the figure
-       with the flat TC is printed beside it.
+     - Open. A sweep on the extracted front end with the TC restored, over the three corners, finds joint 51
+       with R0 legs of 6 and 24 units of 7.86 um best, at 0.16% with the rest of the loop. The change moves VR
+       to 0.62 of VDD and waits for its checks of the sample switches, the OTA's input range and L, so the tap
+       stays at joint 67. The accuracy testbench prints the front end's drift with the flat TC beside the
+       restored one.
      - accuracy_10m and accuracy_2m5 at every corner, frontend_drift_10m
    * - S4
      - VIN holds each sample through the next cycle, so a correction acts partly before and partly after the
