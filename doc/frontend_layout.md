@@ -66,9 +66,8 @@ device with shared drains.
 ## 4. Trim range
 
 The frontend_trim testbench measures C0 on VC against the trim code at 1 MHz. The figures below come from
-`signoff sim` of that testbench, with the same cells and testbench as signoff/clip_fll.toml, in a working
-configuration that gives fll_frontend its layout, so the extracted netlist is simulated. signoff/clip_fll.toml
-itself still simulates the schematic. The slow corner runs the high resistor and capacitor corners at -40 C, and
+`signoff sim signoff/clip_fll.toml frontend_trim --corner tt|slow|fast`, which simulates the extracted netlist,
+because signoff/clip_fll.toml gives fll_frontend its layout. The slow corner runs the high resistor and capacitor corners at -40 C, and
 the fast corner the low ones at 125 C.
 
 | figure                        | tt        | slow      | fast      | plan                       |
@@ -117,7 +116,6 @@ The following items are not met by this layout.
 | fine span over the MSB step   | 0.91 at tt, against 1.5                                                |
 | largest fine step             | 0.113% of C0 at tt, against 0.08%                                      |
 | reset error at the largest C0 | 0.016% at tt after 12.5 ns, against 0.01%                              |
-| frontend_drift on the extracted netlist | not run with this layout                                     |
 
 The two fine-bank items share one cause. An off bit adds its bottom plate parasitic in series with its units, and
 the small bits carry 8 fF to 11 fF each, almost as much as their own units. A scratch copy of the frontend_trim
