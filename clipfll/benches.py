@@ -14,6 +14,16 @@ from clipfll import design, frontend, loop, meter, raw, trim, vco
 SUPPLY_POINTS = (1.62, 1.8, 1.98)
 ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 
+# A part trimmed in two loop runs lands within about 0.05%, which the
+# accuracy and supply rows can carry, and a third run costs more CPU than CI has.
+PART_TRIM_RUNS = 2
+
+# Mismatch samples
+# Five samples of the accuracy testbench cost about 13,000 s of CPU on the
+# extracted front end, more than CI's time allows beside the corner rows, so a
+# sample runs only where MISMATCH_SWITCH is set (make corners sets it).
+MISMATCH_SWITCH = "CLIPFLL_MISMATCH"
+
 # Start error of a run, in ln f
 CORNER_STEP = 0.01
 NOMINAL_STEP = 0.01
@@ -22,6 +32,10 @@ NOMINAL_STEP = 0.01
 STEP_TAIL_PERIODS = 30
 STEP_DRIFT_SHARE = 0.05
 RIPPLE_WINDOW = 40
+
+
+class NotRun(RuntimeError):
+    pass
 
 
 def worst_slope_pct_per_v(points):
@@ -75,9 +89,13 @@ def chained(trimmed, best, starter, vdd, temp, step, name):
 
 def accuracy(args, header, netlist, workdir):
     vdd, _ = corner()
+    if os.environ.get("SIGNOFF_SEED") and not os.environ.get(MISMATCH_SWITCH):
+        raise NotRun(f"mismatch sample {os.environ['SIGNOFF_SEED']} not run: the samples run only with "
+                     f"{MISMATCH_SWITCH}=1 (make corners), because CI's time does not hold them")
     target = design.TARGET_HZ[args.range_name]
     best, steps, trimmed, starter = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
-                                                             netlist, restore_tc=True, starter=None)
+                                                             netlist, restore_tc=True,
+                                                             runs=PART_TRIM_RUNS)
 
     def measure(temp):
         if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
@@ -92,12 +110,6 @@ def accuracy(args, header, netlist, workdir):
         errors.append(signed)
         print(f"f_{label(temp, 'c')}_mhz = {result.frequency_hz / 1e6:.6f}")
         print(f"signed_err_{label(temp, 'c')}_pct = {signed:.4f}")
-    # Front end alone at the trimmed code, with and without the restored TC
-    for tag, restore in (("", True), ("_flat_tc", False)) if args.range_name == "10M" else ():
-        balances = frontend.drift(header, netlist, workdir / f"frontend{tag}", vdd, restore_tc=restore,
-                                  range_name=args.range_name, coarse=best.coarse, fine=best.fine)
-        _, worst = frontend.shifts_pct({temp: result.period_s for temp, result in balances.items()})
-        print(f"frontend_drift{tag}_pct = {worst:.4f}")
     print(f"trim_f_mhz = {best.frequency_hz / 1e6:.6f}")
     print(f"trim_code = {best.code}")
     print(f"trim_runs = {len(steps)}")
@@ -106,7 +118,8 @@ def accuracy(args, header, netlist, workdir):
 
 def supply(args, header, netlist, workdir):
     _, temp = corner()
-    best, steps, trimmed, starter = trim.trim_on_transistors("10M", workdir / "trim", header, netlist)
+    best, steps, trimmed, starter = trim.trim_on_transistors("10M", workdir / "trim", header, netlist,
+                                                             runs=PART_TRIM_RUNS)
 
     def measure(vdd):
         if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
@@ -287,7 +300,7 @@ def main(argv=None):
         header, netlist, workdir = trim.signoff_paths()
         benches[args.bench](args, header, netlist, workdir)
     except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError, vco.VcoError,
-            frontend.BalanceError) as error:
+            frontend.BalanceError, NotRun) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -109,7 +109,8 @@ def first_code(range_name, workdir, header, netlist, restore_tc=False):
     return code_for(nominal * balance.frequency_hz / design.TARGET_HZ[range_name])
 
 
-def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, starter=None):
+def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, starter=None,
+                        runs=MAX_RUNS):
     """The trim at 27 C and 1.8 V; returns the best step, all steps, its loop result and the starter."""
     target = design.TARGET_HZ[range_name]
     starter = starter or loop.Starter(header, netlist, Path(workdir), range_name)
@@ -133,7 +134,7 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
         return result.frequency_hz
 
     first = first_code(range_name, workdir, header, netlist, restore_tc)
-    best, steps = search(measure, target, first=first)
+    best, steps = search(measure, target, first=first, runs=runs)
     return best, steps, results[(best.coarse, best.fine)], starter
 
 
