@@ -51,9 +51,13 @@ writes build/models/xhigh_po_tc.spice with tools/xhigh_po_tc.py, which copies th
 res_xhigh_po subcircuit under the name xhigh_po_tc and multiplies its body by 1 + tc1 (T - 25) + tc2 (T - 25)^2
 through `temper`, with tc1 and tc2 read from the same model card. Those testbenches swap the device in their own
 copy of the netlist that signoff gives them. tests/test_xhigh_po_tc.py checks that the copy follows the model card
-at -40 C, 27 C and 125 C while the kit's device stays flat. Nothing of the kit is committed. The accuracy testbench
-prints the front end's own drift at the trimmed code with the TC restored and with the kit's flat device side by
-side (frontend_drift_pct and frontend_drift_flat_tc_pct).
+at -40 C, 27 C and 125 C while the kit's device stays flat. Nothing of the kit is committed.
+
+The front end alone shows what the restored TC does. Its balance period at the nominal code moves by +0.25% at
+-40 C and -0.13% at 125 C against 27 C at tt with the TC restored, and by -2.24% and +4.71% with the kit's flat
+device (`python3 -m clipfll.frontend drift` and `drift --flat-tc` through the frontend_drift testbench, on the
+schematic at joint 67, as recorded in the design note on the tap rebalance). No whole-loop run is made with the flat
+device.
 
 ## 4. Sign-off
 
@@ -82,6 +86,11 @@ the run from the predicted start error, as described in section 6.
 | stability    | command | coarse LSB step (about 1%) on both ranges, overshoot and fitted L |
 | lock         | deck    | from EN with VCTRL at ground                                    |
 | frontend_drift | command | front end alone, balance period at -40 C, 27 C and 125 C      |
+
+The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. The five
+samples cost about 13,000 s of CPU on the extracted front end, which CI's time limit does not hold beside the
+corner rows, so a sample runs only when CLIPFLL_MISMATCH is set, as `make corners` sets it. In CI each sample
+exits with that reason and the row stands in signoff/pending.
 
 The frequency meter (clipfll/meter.py) finds the rising edges of CLK_OUT at VDD/2 with linear interpolation,
 waits until the mean of eight periods moves less than 0.01% against the eight before, and returns the mean of
