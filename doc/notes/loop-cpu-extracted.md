@@ -1,7 +1,7 @@
 # Loop: a run costs twice the planned CPU, and CI could not hold every sample
 
-The first whole `.ci/run` on the extracted front end was stopped after 52 minutes with a quarter of its loop runs
-done. One 1.5 us loop deck at tt took 130 s of CPU with the extracted front end, 104 s with the present schematic
+The first whole `.ci/run` on the extracted front end was stopped after 52 minutes, when only typ, lock, trim and
+accuracy_10m at the fast corner had ended. One 1.5 us loop deck at tt took 130 s of CPU with the extracted front end, 104 s with the present schematic
 and 105 s with the schematic of the first loop, against 69 s (46 s per simulated microsecond) when the plan's CPU
 budget was measured. Removing every coupling capacitor of the extracted netlist did not make the run cheaper
 (142 s), and keeping only those above 1 fF saved 15%. The cause of the rise since the first loop is not found yet.
