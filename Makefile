@@ -37,9 +37,9 @@ build/models/xhigh_po_tc.spice: tools/xhigh_po_tc.py
 typ: build
 	signoff sim $(CONFIG) typ --corner tt
 
-# Every row at tt, slow and fast, and the mismatch samples
+# Every row at tt, slow and fast, with the mismatch samples
 corners: build
-	CLIPFLL_MISMATCH=1 signoff run $(CONFIG)
+	CLIPFLL_FULL=1 signoff run $(CONFIG)
 
 trim: build
 	@case "$(RANGE)" in \

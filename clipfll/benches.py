@@ -18,11 +18,12 @@ ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 # accuracy and supply rows can carry, and a third run costs more CPU than CI has.
 PART_TRIM_RUNS = 2
 
-# Mismatch samples
-# Five samples of the accuracy testbench cost about 13,000 s of CPU on the
-# extracted front end, more than CI's time allows beside the corner rows, so a
-# sample runs only where MISMATCH_SWITCH is set (make corners sets it).
-MISMATCH_SWITCH = "CLIPFLL_MISMATCH"
+# Runs beyond CI's time
+# The five mismatch samples of the accuracy testbench cost about 13,000 s of
+# CPU on the extracted front end, and the 2.5 MHz accuracy runs take about
+# 25 minutes each, which CI's time does not hold beside the other rows. They
+# run only where FULL_SWITCH is set (make corners sets it).
+FULL_SWITCH = "CLIPFLL_FULL"
 
 # Start error of a run, in ln f
 CORNER_STEP = 0.01
@@ -89,9 +90,13 @@ def chained(trimmed, best, starter, vdd, temp, step, name):
 
 def accuracy(args, header, netlist, workdir):
     vdd, _ = corner()
-    if os.environ.get("SIGNOFF_SEED") and not os.environ.get(MISMATCH_SWITCH):
-        raise NotRun(f"mismatch sample {os.environ['SIGNOFF_SEED']} not run: the samples run only with "
-                     f"{MISMATCH_SWITCH}=1 (make corners), because CI's time does not hold them")
+    if not os.environ.get(FULL_SWITCH):
+        if os.environ.get("SIGNOFF_SEED"):
+            raise NotRun(f"mismatch sample {os.environ['SIGNOFF_SEED']} not run: the samples run only with "
+                         f"{FULL_SWITCH}=1 (make corners), because CI's time does not hold them")
+        if args.range_name == "2M5":
+            raise NotRun(f"2.5 MHz accuracy not run: it runs only with {FULL_SWITCH}=1 (make corners), "
+                         "because CI's time does not hold it")
     target = design.TARGET_HZ[args.range_name]
     best, steps, trimmed, starter = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
                                                              netlist, restore_tc=True,

@@ -88,9 +88,10 @@ the run from the predicted start error, as described in section 6.
 | frontend_drift | command | front end alone, balance period at -40 C, 27 C and 125 C      |
 
 The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. The five
-samples cost about 13,000 s of CPU on the extracted front end, which CI's time limit does not hold beside the
-corner rows, so a sample runs only when CLIPFLL_MISMATCH is set, as `make corners` sets it. In CI each sample
-exits with that reason and the row stands in signoff/pending.
+samples cost about 13,000 s of CPU on the extracted front end, and each 2.5 MHz accuracy run takes about 25
+minutes, so the two together do not fit in CI's time limit beside the other rows. The mismatch samples and the
+accuracy_2m5 runs therefore run only when CLIPFLL_FULL is set, as `make corners` sets it. In CI they exit with
+that reason, and their rows stand in signoff/pending.
 
 The frequency meter (clipfll/meter.py) finds the rising edges of CLK_OUT at VDD/2 with linear interpolation,
 waits until the mean of eight periods moves less than 0.01% against the eight before, and returns the mean of

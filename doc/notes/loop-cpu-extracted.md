@@ -9,7 +9,8 @@ since the first loop is not found yet.
 
 At about 8.7 s of CPU per output period the rows need about 70,000 s of CPU, more than CI's 120 minutes on eight
 cores. The accuracy and supply testbenches now trim their part in at most two loop runs (the trim row keeps three),
-the accuracy testbench no longer runs the front end's drift on the side, and the five mismatch samples run only
-under `make corners`. In CI each sample exits with that reason, and accuracy_10m_mismatch stands in signoff/pending.
+the accuracy testbench no longer runs the front end's drift on the side, and the five mismatch samples and the
+2.5 MHz accuracy runs (about 25 minutes a loop run under a full CI load) run only under `make corners`. In CI they
+exit with that reason, and accuracy_10m_mismatch and accuracy_2m5 stand in signoff/pending.
 The next step is to find what raised the cost of a period outside the front end, starting with the phase
 generator's new cells, the doubled CINT and the timestep statistics of a run (`rusage all`).
