@@ -37,7 +37,41 @@ as the cells' transistors. Both outputs are build files and are not committed.
 
 ## 2. Results
 
-RESULTS
+The table below gives every row at the three sign-off corners. The figures come from one `.ci/run` of commit
+b76a567 on a clean clone with an empty HOME, which ran the loop rows with the front end from its extracted
+layout (labelled extracted core) and the other blocks from their schematics, on transistors in ngspice 45. The
+2.5 MHz accuracy runs of that commit were stopped by hand after their trims, because they would not have ended
+within CI's time, and the next commit (ba90a04) runs them only under `make corners`. The front-end row comes from
+`signoff run signoff/fll_frontend.toml` of the same sources (SIGNOFF PASS), on the extracted netlist.
+
+| row                  | limit               | tt                    | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
+|----------------------|---------------------|-----------------------|--------------------------|--------------------------|
+| typ_10m              | 9.5 to 10.5 MHz     | 10.138 MHz            |                          |                          |
+| typ_2m5              | 2.375 to 2.625 MHz  | 2.527 MHz             |                          |                          |
+| supply_current       | at most 90 uA       | 50.9 uA               |                          |                          |
+| trim_10m             | at most 0.1%        | 0.012%                |                          |                          |
+| lock_range           | 7.0 to 14.5 MHz     | 10.138 MHz            | 8.068 MHz                | 12.828 MHz               |
+| lock_time            | at most 15 us       | 3.69 us               | 3.69 us                  | 3.67 us                  |
+| accuracy_10m         | at most 1.0%        | no figure (see below) | 0.698% (-0.62%, -0.08%, +0.70%) | 0.366% (-0.35%, +0.07%, +0.37%) |
+| accuracy_10m_stretch | at most 0.5%        | no figure             | 0.698% (not met)         | 0.366%                   |
+| accuracy_2m5         | at most 1.2%        | not run in CI         | not run in CI            | not run in CI            |
+| accuracy_10m_mismatch | at most 1.0%       | not run in CI         |                          |                          |
+| supply_sensitivity   | at most 0.4 %/V     | 0.610 %/V (not met)   | 1.177 %/V (not met)      | 0.314 %/V                |
+| supply_ripple        | at most 0.3%        | 0.086%                | 0.121%                   | 0.209%                   |
+| loop_stability_10m   | overshoot at most 20% | 1.38% (L 0.25)            | 4.18% (L 0.22)               | 7.60% (L 0.19)               |
+| loop_stability_2m5   | overshoot at most 20% | 0.74% (L 0.22)            | 2.06% (L 0.24)               | 1.89% (L 0.17)               |
+| frontend_drift_10m   | at most 1.0%        | 0.383%                | 0.553%                   | 0.360%                   |
+
+The accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and
+1.8 V. At tt the 125 C run and its continuation both ended before the meter's 0.01% settling test over eight-period
+means was met (after 44 periods the continuation left 25 of the 32 window periods), because the period at tt carries
+more numerical jitter from the discharge edge than at the other corners, so accuracy_10m has no figure there. The
+supply row is not met at tt and slow. Every row that is not met, and every part not built, is listed with its reason
+in signoff/pending.
+
+The front end alone drifts by +0.38% at -40 C and -0.37% at 125 C at tt (frontend_drift_10m, TC restored). With the
+kit's flat res_xhigh_po the same front end reads -2.24% and +4.71% (section 3). The rows model_agreement,
+logic_bench, logic_reset and the flow rows have no testbench yet, and the stretch row period_jitter no estimate.
 
 ## 3. Temperature behaviour of res_xhigh_po in ngspice
 
@@ -131,4 +165,24 @@ settling spans and the window. A run that still ends before its window is contin
 
 ## 7. CPU time
 
-CPU
+Each ngspice run uses one thread, and signoff runs eight testbench jobs at once on the eight cores of this machine.
+A 10 MHz loop period costs about 8.7 s of CPU with the extracted front end (130 s for a 1.5 us run at tt, measured
+with `time` on an idle machine) and 6.9 s with the front end's schematic, against 4.6 s when the first loop was
+measured, and a 2.5 MHz period about the same. The cause of the rise is not found yet. The wall times below are from
+the `.ci/run` of commit b76a567, in which up to eleven ngspice runs shared the eight cores.
+
+| testbench     | runs at each corner                                  | wall time of one job     |
+|---------------|------------------------------------------------------|--------------------------|
+| typ           | one deck, both ranges                                | about 28 min             |
+| lock          | one 11 us deck                                       | 12 min to 20 min         |
+| trim          | front-end balance, three loop runs                   | about 35 min             |
+| accuracy_10m  | front-end balance, two trim runs, three temperature runs side by side | 41 min to 50 min |
+| accuracy_2m5  | the same on the 2.5 MHz range                        | over 65 min, stopped     |
+| supply        | two trim runs, two supply runs side by side          | 50 min to 55 min         |
+| ripple        | three runs side by side                              | about 20 min             |
+| stability     | both ranges side by side                             | about 30 min             |
+| frontend_drift | three balances side by side                         | about 2 min              |
+
+The whole `.ci/run` of that commit took 99 minutes. Its three 2.5 MHz accuracy jobs ran for the first 82 minutes
+of it, three loop runs at a time each, before they were stopped. CI aims at 30 minutes, and the loop rows cannot meet that on
+transistors, so the aim stays in signoff/pending with the measured time.
