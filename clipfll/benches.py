@@ -14,8 +14,9 @@ from clipfll import design, frontend, loop, meter, raw, trim, vco
 SUPPLY_POINTS = (1.62, 1.8, 1.98)
 ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 
-# A part trimmed in two loop runs lands within about 0.05%, which the
-# accuracy and supply rows can carry, and a third run costs more CPU than CI has.
+# A third trim run costs more CPU than CI has, so these testbenches stop after
+# two. The residue of the trim (0.15% at the slow corner in accuracy_10m, 0.55%
+# at the fast corner in supply) is part of an accuracy reading.
 PART_TRIM_RUNS = 2
 
 # Runs beyond CI's time
