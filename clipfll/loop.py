@@ -57,11 +57,6 @@ class Result:
     vctrl_final: float
     measurement: meter.Measurement
     raw_path: Path
-    runs: int = 1
-
-
-def period_s(range_name):
-    return 1.0 / design.TARGET_HZ[range_name]
 
 
 def settle_periods(step):
@@ -196,7 +191,7 @@ def simulate(run, workdir, header, netlist, restore_tc=False):
             raise LoopError(f"{run.name}: {error}") from None
     current = -meter.window_mean(time, traces["i(vsupply)"], measured)
     return Result(run, measured.frequency_hz, current, float(traces["v(xdut.vctrl)"][-1]),
-                  measured, raw_path, runs)
+                  measured, raw_path)
 
 
 def side_by_side(jobs):
