@@ -86,7 +86,7 @@ def chained(trimmed, best, starter, vdd, temp, step, name):
     expected = trimmed.frequency_hz
     return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=loop.run_periods(step),
                     range_name=trimmed.run.range_name, coarse=best.coarse, fine=best.fine, vdd=vdd,
-                    temp=temp, expected_hz=expected, name=name)
+                    temp=temp, expected_hz=expected, vin=starter.vin(vdd, temp), name=name)
 
 
 def accuracy(args, header, netlist, workdir):
@@ -152,7 +152,8 @@ def nominal_run(range_name, header, netlist, workdir, periods_for, **settings):
     expected = nominal_frequency(range_name, vdd, temp, header, netlist, workdir)
     starter = loop.Starter(header, netlist, Path(workdir), range_name)
     return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=periods_for(expected),
-                    range_name=range_name, vdd=vdd, temp=temp, expected_hz=expected, **settings)
+                    range_name=range_name, vdd=vdd, temp=temp, expected_hz=expected,
+                    vin=starter.vin(vdd, temp), **settings)
 
 
 def ripple(args, header, netlist, workdir):

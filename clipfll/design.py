@@ -16,9 +16,14 @@ C_COARSE_F     = 11.5e-15
 C_FINE_F       = 0.254e-15
 
 # Loop start
+# The enable clamp takes about 1 mV out of VCTRL before EN rises (1.05 mV at
+# tt, 125 C), which the loop needs some 30 periods to win back. A run starts
+# higher by the dip, read DIP_READ_EDGES edge times after EN and learnt.
 DIVIDER_RATIO  = 0.497
 VCTRL_GUESS    = {"10M": 0.8, "2M5": 0.8}
 VCTRL_OFFSET   = {"10M": 0.0, "2M5": 0.0}
+ENABLE_DIP_V   = 1.0e-3
+DIP_READ_EDGES = 10
 
 # Loop run length
 # A run holds the periods to settle from its predicted start error, the

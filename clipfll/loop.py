@@ -47,6 +47,7 @@ class Run:
     lsb_toggle_at: float = 0.0
     name: str = "loop"
     expected_hz: float | None = None
+    vin: float | None = None
 
 
 @dataclass
@@ -55,6 +56,7 @@ class Result:
     frequency_hz: float
     supply_current_a: float
     vctrl_final: float
+    start_dip: float
     measurement: meter.Measurement
     raw_path: Path
 
@@ -107,7 +109,7 @@ def deck(run, header, netlist):
     # A run at an off-target code or corner runs longer or shorter in time
     expected = run.expected_hz or design.TARGET_HZ[run.range_name]
     tstop = run.periods / expected
-    vr = run.vdd * design.DIVIDER_RATIO
+    vin = run.vin if run.vin is not None else run.vdd * design.DIVIDER_RATIO
     saves = " ".join(["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"])
     params = {"vsupply": run.vdd, "range_2m5": int(run.range_name == "2M5"),
               "coarse": run.coarse, "fine": run.fine,
@@ -122,7 +124,7 @@ def deck(run, header, netlist):
               *lsb_driver(run),
               f".include {TOP}",
               f".include {PHASE_GEN}",
-              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vr:.5f} v(xdut.xvco.ring1)=0",
+              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vin:.5f} v(xdut.xvco.ring1)=0",
               ".control",
               "set num_threads=1",
               f"save {saves}",
@@ -165,11 +167,17 @@ def _run_once(run, workdir, header, cells):
     return raw.read(raw_path, ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]), raw_path
 
 
+def start_dip(run, time, vctrl):
+    """How far VCTRL fell from its .ic while the enable clamp was still on."""
+    after = design.ENABLE_AT_S + design.DIP_READ_EDGES * design.EDGE_S
+    return run.vctrl - float(np.interp(after, time, vctrl))
+
+
 def simulate(run, workdir, header, netlist, restore_tc=False):
     """Run one loop deck in workdir and return the meter's result on CLK_OUT.
 
     A run that ends before its settled window is continued once, as a new run
-    from its final VCTRL, which is then close to lock.
+    from its final VCTRL and the first run's dip, which is then close to lock.
     """
     workdir, cells = prepare(workdir, netlist, restore_tc)
     runs = 0
@@ -185,13 +193,14 @@ def simulate(run, workdir, header, netlist, restore_tc=False):
             edges = meter.rising_edges(time, traces["v(clk_out)"], run.vdd / 2,
                                        meter.HYSTERESIS * run.vdd)
             last_hz = 1.0 / float(np.diff(edges[-9:]).mean()) if len(edges) > 9 else None
-            run = replace(run, vctrl=float(traces["v(xdut.vctrl)"][-1]), name=f"{run.name}_more",
+            dip = start_dip(run, time, traces["v(xdut.vctrl)"])
+            run = replace(run, vctrl=float(traces["v(xdut.vctrl)"][-1]) + dip, name=f"{run.name}_more",
                           periods=run_periods(design.SETTLED_STEP * 20), expected_hz=last_hz)
         except meter.MeterError as error:
             raise LoopError(f"{run.name}: {error}") from None
     current = -meter.window_mean(time, traces["i(vsupply)"], measured)
     return Result(run, measured.frequency_hz, current, float(traces["v(xdut.vctrl)"][-1]),
-                  measured, raw_path)
+                  start_dip(run, time, traces["v(xdut.vctrl)"]), measured, raw_path)
 
 
 def side_by_side(jobs):
@@ -207,18 +216,24 @@ def side_by_side(jobs):
 
 @dataclass
 class Starter:
-    """Predicts the locked VCTRL of a run from VCO block runs and the loop's own offset.
+    """Predicts the locked state of a run from block runs and the loop's own offset.
 
     The offset is the locked loop's VCTRL less the VCO block's VCTRL for the same
     frequency. It comes from the loading of CLK_VCO and the phase generator's
-    supply draw, and is learnt from every finished run.
+    supply draw, and is learnt from every finished run. VCTRL starts higher by
+    the dip that the enable clamp takes out before EN rises, also learnt. VIN
+    starts at the divider's VR at the run's supply and temperature, where the
+    locked loop holds it.
     """
     header: Path
     netlist: Path
     workdir: Path
     range_name: str
+    restore_tc: bool = False
     offset: float = None
+    dip: float = design.ENABLE_DIP_V
     tuning: dict = field(default_factory=dict)
+    divider: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if self.offset is None:
@@ -238,11 +253,51 @@ class Starter:
         return vctrl + math.log(f_ref / f_out_hz) / gain
 
     def start(self, vdd, temp, f_out_hz):
-        return self.block_vctrl(vdd, temp, f_out_hz) + self.offset
+        return self.block_vctrl(vdd, temp, f_out_hz) + self.offset + self.dip
+
+    def vin(self, vdd, temp):
+        key = (round(vdd, 4), round(temp, 2))
+        if key not in self.divider:
+            self.divider[key] = divider_vr(self.header, self.netlist, self.workdir, vdd, temp,
+                                           self.restore_tc)
+        return self.divider[key]
 
     def learn(self, result):
         run = result.run
         if run.temp is None:
             raise LoopError(f"{run.name}: a run that teaches the start offset must set its temperature")
         self.offset = result.vctrl_final - self.block_vctrl(run.vdd, run.temp, result.frequency_hz)
+        self.dip = result.start_dip
         return self.offset
+
+
+def divider_vr(header, netlist, workdir, vdd, temp, restore_tc=False):
+    """VR of the front end's divider at vdd and temp, from an operating point."""
+    workdir, cells = prepare(workdir, netlist, restore_tc)
+    name = f"divider_{vdd:.2f}v_{temp:g}c".replace(".", "p").replace("-", "m")
+    pins = ["vdd", "0", "0", "vdd", "0", "0", "0", "vdd"] + ["0"] * 12 + ["vin", "vrs"]
+    text = "\n".join([f"fll_frontend divider {name}",
+                      f".include {Path(header).resolve()}",
+                      f".temp {temp:g}",
+                      f".include {cells.resolve()}",
+                      f"Vsupply vdd 0 {vdd:g}",
+                      f"Xfrontend {' '.join(pins)} fll_frontend",
+                      ".control",
+                      "set num_threads=1",
+                      "op",
+                      "print v(xfrontend.vr)",
+                      ".endc",
+                      ".end",
+                      ""])
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (workdir / f"{name}.log").write_text(done.stdout + done.stderr)
+    match = re.search(r"v\(xfrontend\.vr\)\s*=\s*(\S+)", done.stdout)
+    if done.returncode != 0 or not match:
+        raise LoopError(f"ngspice found no VR in {path}; see {name}.log")
+    vr = float(match.group(1))
+    if not 0 < vr < vdd:
+        raise LoopError(f"{path}: VR of {vr:g} V lies outside the supply")
+    return vr

@@ -12,6 +12,7 @@ from clipfll import raw
 
 SETTLE_SPAN = 8
 SETTLE_TOLERANCE = 1e-4
+NOISE_FACTOR = 3.0
 WINDOW = 32
 HYSTERESIS = 0.1
 
@@ -56,13 +57,30 @@ def rising_edges(time, value, threshold, hysteresis):
     return np.array(edges)
 
 
+def noise_floor(periods, span=SETTLE_SPAN, factor=NOISE_FACTOR):
+    """Relative difference of two span-period means that period jitter alone reaches.
+
+    The jitter is read from second differences over the second half of the
+    record, which a slow settling tail or a slow swing hardly enters.
+    """
+    tail = np.asarray(periods, dtype=float)[len(periods) // 2:]
+    if len(tail) < 4:
+        return 0.0
+    jitter = np.std(np.diff(tail, 2)) / np.sqrt(6) / tail.mean()
+    return float(factor * jitter * np.sqrt(2 / span))
+
+
 def settled_index(periods, span=SETTLE_SPAN, tolerance=SETTLE_TOLERANCE):
     """First index at which the mean of the last span periods differs from the mean of the span before by less than tolerance.
 
     The loop samples once per output period, so single periods carry the
     loop's own cycle-to-cycle ripple; their span-period mean is what settles.
+    The tolerance is raised to the noise floor of the record, because the
+    numerical jitter of the discharge width (up to 2e-4 of a period at tt)
+    keeps two span means further apart than 1e-4 in a settled loop.
     """
     periods = np.asarray(periods, dtype=float)
+    tolerance = max(tolerance, noise_floor(periods, span))
     for end in range(2 * span, len(periods) + 1):
         earlier = periods[end - 2 * span:end - span].mean()
         recent = periods[end - span:end].mean()

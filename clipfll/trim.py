@@ -113,7 +113,7 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
                         runs=MAX_RUNS):
     """The trim at 27 C and 1.8 V; returns the best step, all steps, its loop result and the starter."""
     target = design.TARGET_HZ[range_name]
-    starter = starter or loop.Starter(header, netlist, Path(workdir), range_name)
+    starter = starter or loop.Starter(header, netlist, Path(workdir), range_name, restore_tc)
     results = {}
     last = {"frequency": None}
 
@@ -126,7 +126,7 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
         run = loop.Run(vctrl=starter.start(TRIM_VDD, TRIM_TEMP, expected),
                        periods=loop.run_periods(step), range_name=range_name, coarse=coarse,
                        fine=fine, vdd=TRIM_VDD, temp=TRIM_TEMP, expected_hz=expected,
-                       name=f"trim{len(results) + 1}")
+                       vin=starter.vin(TRIM_VDD, TRIM_TEMP), name=f"trim{len(results) + 1}")
         result = loop.simulate(run, workdir, header, netlist, restore_tc)
         starter.learn(result)
         results[(coarse, fine)] = result

@@ -140,3 +140,17 @@ def test_measure_from_too_late_fails():
     time, value = clock(edges)
     with pytest.raises(meter.MeterError, match="are needed"):
         meter.measure_from(time, value, 1.8, edges[5], 40)
+
+
+def test_jittered_settled_clock_is_measured():
+    jitter = np.random.default_rng(7).normal(0.0, 2e-4, 80)
+    periods = 100e-9 * (1 + jitter)
+    edges = 10e-9 + np.concatenate([[0], np.cumsum(periods)])
+    time, value = clock(edges)
+    result = meter.measure(time, value, 1.8)
+    assert result.frequency_hz == pytest.approx(10e6, rel=1e-4)
+
+
+def test_noise_floor_ignores_a_slow_swing():
+    swing = 100e-9 * (1 + 2e-3 * np.sin(2 * np.pi * np.arange(80) / 20))
+    assert meter.noise_floor(swing) < meter.SETTLE_TOLERANCE
