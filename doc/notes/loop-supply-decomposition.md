@@ -1,0 +1,37 @@
+# Loop: where the supply sensitivity comes from (second attempt at the supply row)
+
+The supply row read 0.610 %/V at tt and 1.177 %/V at slow on the extracted core (`.ci/run` of commit b76a567),
+against 0.4 %/V. This attempt split the slope between the front end and the rest of the loop and tried the levers
+that a block testbench can reach. No change went into the design, because the one lever that works costs the
+accuracy row more than it gains.
+
+The first table gives the slope of the front end's own balance frequency (`clipfll.frontend.balance`, 10 MHz leg,
+code 27/51, 27 C) between 1.62 V and 1.8 V and between 1.8 V and 1.98 V, on the extracted netlist and corner
+headers of that CI run. The variants were run on copies of the netlist.
+
+| front end                                   | tt           | slow         | fast         |
+|---------------------------------------------|--------------|--------------|--------------|
+| as drawn                                    | 0.353, 0.214 | 0.421, 0.231 | 0.382, 0.217 |
+| ideal sample switches, no dummies           | 0.333, 0.174 |              |              |
+| ideal reset switches on PH_RST              | 0.262, 0.136 |              |              |
+| XMREP W = 2.0                               | 0.394, 0.226 |              |              |
+| XMREP W = 1.0                               | 0.267, 0.169 |              |              |
+| XMREP W = 0.7                               | 0.187, 0.104 | 0.241, 0.104 | 0.223, 0.126 |
+
+The whole loop read 0.610 and 0.522 %/V at tt, 1.177 and 0.490 %/V at slow, and 0.314 and 0.230 %/V at fast in
+the same halves. So the rest of the loop adds about 0.26 %/V at tt and 0.76 %/V at slow in the lower half.
+
+Loop decks of 1.5 us started near lock at slow (on copies of the supply testbench's decks) show where that comes
+from. The width of PH_DCHG_10M at the discharge switches, read at 0.5 V, exceeds the VCO period by 102 ps at
+1.62 V and 124 ps at 1.8 V (80 ps and 86 ps at tt). The 22 ps are 0.09% of the discharge, or about 0.5 %/V, and
+they come from the output buffer's rising and falling delays, which part as the supply falls, since the hvt PMOS
+loses more drive than the NMOS. With sky130_fd_sc_hd__buf_8 in place of buf_2 the width moved by the same 23 ps.
+The integrator adds less: VCTRL sits 77 mV to 90 mV below MIRROR at slow, and the mean VIN - VRS moves by 0.2 mV
+between 1.62 V and 1.98 V, about 0.1 %/V.
+
+A smaller replica switch (XMREP) over-compensates the discharge switch's Ron and takes about 0.17 %/V off at every
+corner at W = 0.7, but it moves the front end's drift at tt from +0.38% and -0.36% to +0.46% and -0.51% (balance
+period at -40 C and 125 C, TC restored), which would put accuracy_10m near 0.85% at tt and slow. The reset switch
+accounts for about 0.09 %/V and the sample switches for 0.02 %/V. The next attempt must take the supply out of the
+discharge width itself, for example with a discharge driver inside the front end whose two edges are made by the
+same kind of device from a supply that does not follow VDD, and then recheck the reset residue.
