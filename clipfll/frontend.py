@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clipfll import design, loop, raw
+from clipfll import design, loop, ngspice, raw
 
 # Search
 TOLERANCE       = 1e-4
@@ -261,25 +260,10 @@ def read_probe(path, tv, cpu_s=0.0, noise_v=NOISE_V):
 
 
 def run_ngspice(deck_text, workdir, name):
-    workdir = Path(workdir)
-    deck_path = workdir / f"{name}.sp"
-    log_path = workdir / f"{name}.log"
-    raw_path = workdir / f"{name}.raw"
-    deck_path.write_text(deck_text)
-    if raw_path.exists():
-        raw_path.unlink()
-
-    # Reap the child here for its own CPU time, which threads running side by side would mix
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                 stderr=subprocess.STDOUT, env=env)
-        _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
-    text = log_path.read_text(errors="replace")
-    if child.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I) or "aborted" in text:
-        raise BalanceError(f"ngspice failed on {deck_path} (exit {child.returncode}); see {log_path}")
-    return raw_path, usage.ru_utime + usage.ru_stime
+    try:
+        return ngspice.run(deck_text, workdir, name)
+    except ngspice.NgspiceError as error:
+        raise BalanceError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clipfll import design, meter, raw, vco
+from clipfll import design, meter, ngspice, raw, vco
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits/clip_fll.spice"
@@ -151,19 +151,10 @@ def trace(run, workdir, header, netlist, restore_tc=False):
 
 
 def _run_once(run, workdir, header, cells):
-    deck_path = workdir / f"{run.name}.sp"
-    deck_path.write_text(deck(run, Path(header).resolve(), cells.resolve()))
-    log_path = workdir / f"{run.name}.log"
-    raw_path = workdir / f"{run.name}.raw"
-    if raw_path.exists():
-        raw_path.unlink()
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, env=env)
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*Error", text, re.M) or "aborted" in text:
-        raise LoopError(f"ngspice failed on {deck_path} (exit {done.returncode}); see {log_path}")
+    try:
+        raw_path, _ = ngspice.run(deck(run, Path(header).resolve(), cells.resolve()), workdir, run.name)
+    except ngspice.NgspiceError as error:
+        raise LoopError(str(error)) from None
     return raw.read(raw_path, ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]), raw_path
 
 
