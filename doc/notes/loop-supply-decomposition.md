@@ -25,7 +25,11 @@ Loop decks of 1.5 us started near lock at slow (on copies of the supply testbenc
 from. The width of PH_DCHG_10M at the discharge switches, read at 0.5 V, exceeds the VCO period by 102 ps at
 1.62 V and 124 ps at 1.8 V (80 ps and 86 ps at tt). The 22 ps are 0.09% of the discharge, or about 0.5 %/V, and
 they come from the output buffer's rising and falling delays, which part as the supply falls, since the hvt PMOS
-loses more drive than the NMOS. With sky130_fd_sc_hd__buf_8 in place of buf_2 the width moved by the same 23 ps.
+loses more drive than the NMOS. With sky130_fd_sc_hd__buf_8 in place of buf_2 the width moved by the same 23 ps. The VCO period of the
+discharge cycle stays within 3 ps of the mean period, so the width error is the difference between the delays
+from CLK_VCO's rising edge to the two edges of PH_DCHG_10M through the flop, nor2b_1 and buf_2. Those delays are
+1.23 ns and 1.33 ns at slow and 1.62 V and fall to 0.92 ns and 1.04 ns at 1.8 V, so their difference follows
+about 8% of their supply dependence.
 The integrator adds less: VCTRL sits 77 mV to 90 mV below MIRROR at slow, and the mean VIN - VRS moves by 0.2 mV
 between 1.62 V and 1.98 V, about 0.1 %/V.
 
