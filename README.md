@@ -166,10 +166,11 @@ settling spans and the window. A run that still ends before its window is contin
 ## 7. CPU time
 
 Each ngspice run uses one thread, and signoff runs eight testbench jobs at once on the eight cores of this machine.
-A 10 MHz loop period costs about 8.7 s of CPU with the extracted front end (130 s for a 1.5 us run at tt, measured
-with `time` on an idle machine) and 6.9 s with the front end's schematic, against 4.6 s when the first loop was
-measured, and a 2.5 MHz period about the same. The cause of the rise is not found yet. The wall times below are from
-the `.ci/run` of commit b76a567, in which up to eleven ngspice runs shared the eight cores.
+Near lock a 10 MHz loop period costs about 5.3 s of CPU with the extracted front end (1.5 us decks at tt with
+`rusage all`, 9,595 timepoints and 37,953 Newton iterations), against about 4.8 s for the netlist of commit 4c9b1f4
+in the same decks. The extracted front end costs about 10% more per iteration, and the TC-restored res_xhigh_po
+copy of the temperature testbenches about 24% more. The wall times below are from the `.ci/run` of commit b76a567,
+in which up to eleven ngspice runs shared the eight cores.
 
 | testbench     | runs at each corner                                  | wall time of one job     |
 |---------------|------------------------------------------------------|--------------------------|
