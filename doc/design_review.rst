@@ -189,8 +189,10 @@ and its measured CPU time.
        3.8 fC at slow and 5.9 fC at fast in frontend_phases against 1 fC. The charge grows less than in
        proportion to VDD, so it adds to the supply sensitivity.
      - minor
-     - Open. The supply row on the extracted core reads 0.61 %/V at tt and 1.18 %/V at slow, so the residue is
-       not shown harmless, and a dummy switch or a two-step reset is the next step.
+     - Open. With ideal reset switches the front end's own balance slope falls from 0.353 to 0.262 %/V between
+       1.62 V and 1.8 V at tt (design note "Loop: where the supply sensitivity comes from"), so the residue
+       matters, but the discharge width error at slow is the larger term. A dummy switch or a two-step reset is
+       the next step.
      - frontend_phases (q_reset), supply_sensitivity row
    * - S8
      - The planted faults were scheduled after the parts they test, so each part would first land with no
