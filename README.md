@@ -38,36 +38,35 @@ as the cells' transistors. Both outputs are build files and are not committed.
 ## 2. Results
 
 The table below gives every row at the three sign-off corners. The figures come from one `.ci/run` of commit
-b76a567 on a clean clone with an empty HOME, which ran the loop rows with the front end from its extracted
-layout (labelled extracted core) and the other blocks from their schematics, on transistors in ngspice 45. The
-2.5 MHz accuracy runs of that commit were stopped by hand after their trims, because they would not have ended
-within CI's time, and the next commit (ba90a04) runs them only under `make corners`. The front-end row comes from
-`signoff run signoff/fll_frontend.toml` of the same sources (SIGNOFF PASS), on the extracted netlist.
+7d363d2 on a clean clone with an empty HOME (69 minutes), which ran the loop rows with the front end from its
+extracted layout (labelled extracted core) and the other blocks from their schematics, on transistors in ngspice 45.
+The front-end row comes from `signoff run signoff/fll_frontend.toml` in the same run (SIGNOFF PASS), on the
+extracted netlist.
 
 | row                  | limit               | tt                    | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
 |----------------------|---------------------|-----------------------|--------------------------|--------------------------|
 | typ_10m              | 9.5 to 10.5 MHz     | 10.138 MHz            |                          |                          |
 | typ_2m5              | 2.375 to 2.625 MHz  | 2.527 MHz             |                          |                          |
 | supply_current       | at most 90 uA       | 50.9 uA               |                          |                          |
-| trim_10m             | at most 0.1%        | 0.012%                |                          |                          |
+| trim_10m             | at most 0.1%        | 0.031%                |                          |                          |
 | lock_range           | 7.0 to 14.5 MHz     | 10.138 MHz            | 8.068 MHz                | 12.828 MHz               |
 | lock_time            | at most 15 us       | 3.69 us               | 3.69 us                  | 3.67 us                  |
-| accuracy_10m         | at most 1.0%        | no figure (see below) | 0.698% (-0.62%, -0.08%, +0.70%) | 0.366% (-0.35%, +0.07%, +0.37%) |
-| accuracy_10m_stretch | at most 0.5%        | no figure             | 0.698% (not met)         | 0.366%                   |
+| accuracy_10m         | at most 1.0%        | 0.696% (-0.41%, +0.11%, +0.70%) | 0.693% (-0.61%, -0.07%, +0.69%) | 0.373% (-0.36%, +0.06%, +0.37%) |
+| accuracy_10m_stretch | at most 0.5%        | 0.696% (not met)      | 0.693% (not met)         | 0.373%                   |
 | accuracy_2m5         | at most 1.2%        | not run in CI         | not run in CI            | not run in CI            |
 | accuracy_10m_mismatch | at most 1.0%       | not run in CI         |                          |                          |
-| supply_sensitivity   | at most 0.4 %/V     | 0.610 %/V (not met)   | 1.177 %/V (not met)      | 0.314 %/V                |
-| supply_ripple        | at most 0.3%        | 0.086%                | 0.121%                   | 0.209%                   |
-| loop_stability_10m   | overshoot at most 20% | 1.38% (L 0.25)            | 4.18% (L 0.22)               | 7.60% (L 0.19)               |
-| loop_stability_2m5   | overshoot at most 20% | 0.74% (L 0.22)            | 2.06% (L 0.24)               | 1.89% (L 0.17)               |
+| supply_sensitivity   | at most 0.4 %/V     | 0.660 %/V (not met)   | 1.261 %/V (not met)      | 0.389 %/V                |
+| supply_ripple        | at most 0.3%        | 0.165%                | 0.052%                   | 0.068%                   |
+| loop_stability_10m   | overshoot at most 20% | 1.50% (L 0.24)      | 3.34% (L 0.21)           | 4.30% (L 0.19)           |
+| loop_stability_2m5   | overshoot at most 20% | 0.89% (L 0.21)      | 2.07% (L 0.28)           | 1.06% (L 0.21)           |
 | frontend_drift_10m   | at most 1.0%        | 0.383%                | 0.553%                   | 0.360%                   |
 
 The accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and
-1.8 V. At tt the 125 C run and its continuation both ended before the meter's 0.01% settling test over eight-period
-means was met (after 44 periods the continuation left 25 of the 32 window periods), because the period at tt carries
-more numerical jitter from the discharge edge than at the other corners, so accuracy_10m has no figure there. The
-supply row is not met at tt and slow. Every row that is not met, and every part not built, is listed with its reason
-in signoff/pending.
+1.8 V. The accuracy and supply testbenches stop their trim after two loop runs, so their 27 C reading carries the
+trim's residue (0.56% at fast in the supply testbench). The supply row is not met at tt and slow. The front end
+alone gives 0.35 to 0.42 %/V in the lower half of the supply range at every corner, and the width of the discharge
+pulse at the switches adds about 0.5 %/V at slow (design note "Loop: where the supply sensitivity comes from").
+Every row that is not met, and every part not built, is listed with its reason in signoff/pending.
 
 The front end alone drifts by +0.38% at -40 C and -0.37% at 125 C at tt (frontend_drift_10m, TC restored). With the
 kit's flat res_xhigh_po the same front end reads -2.24% and +4.71% (section 3). The rows model_agreement,
@@ -169,21 +168,21 @@ Each ngspice run uses one thread, and signoff runs eight testbench jobs at once 
 Near lock a 10 MHz loop period costs about 5.3 s of CPU with the extracted front end (1.5 us decks at tt with
 `rusage all`, 9,595 timepoints and 37,953 Newton iterations), against about 4.8 s for the netlist of commit 4c9b1f4
 in the same decks. The extracted front end costs about 10% more per iteration, and the TC-restored res_xhigh_po
-copy of the temperature testbenches about 24% more. The wall times below are from the `.ci/run` of commit b76a567,
-in which up to eleven ngspice runs shared the eight cores.
+copy of the temperature testbenches about 24% more. The wall times below are from the `.ci/run` of commit 7d363d2,
+in which up to ten ngspice runs shared the eight cores.
 
 | testbench     | runs at each corner                                  | wall time of one job     |
 |---------------|------------------------------------------------------|--------------------------|
-| typ           | one deck, both ranges                                | about 28 min             |
-| lock          | one 11 us deck                                       | 12 min to 20 min         |
-| trim          | front-end balance, three loop runs                   | about 35 min             |
-| accuracy_10m  | front-end balance, two trim runs, three temperature runs side by side | 41 min to 50 min |
-| accuracy_2m5  | the same on the 2.5 MHz range                        | over 65 min, stopped     |
-| supply        | two trim runs, two supply runs side by side          | 50 min to 55 min         |
-| ripple        | three runs side by side                              | about 20 min             |
-| stability     | both ranges side by side                             | about 30 min             |
+| typ           | one deck, both ranges                                | about 18 min             |
+| lock          | one 11 us deck                                       | 14 min to 17 min         |
+| trim          | front-end balance, three loop runs                   | about 34 min             |
+| accuracy_10m  | front-end balance, two trim runs, two temperature runs side by side | 38 min to 42 min |
+| accuracy_2m5  | the same on the 2.5 MHz range                        | not run in CI            |
+| supply        | two trim runs, two supply runs side by side          | 45 min to 48 min         |
+| ripple        | three runs side by side                              | 17 min to 25 min         |
+| stability     | both ranges side by side                             | 23 min to 27 min         |
 | frontend_drift | three balances side by side                         | about 2 min              |
 
-The whole `.ci/run` of that commit took 99 minutes. Its three 2.5 MHz accuracy jobs ran for the first 82 minutes
-of it, three loop runs at a time each, before they were stopped. CI aims at 30 minutes, and the loop rows cannot meet that on
-transistors, so the aim stays in signoff/pending with the measured time.
+The whole `.ci/run` of that commit took 69 minutes, within the 80 minutes that CI allows this work. The 2.5 MHz
+accuracy runs and the five mismatch samples run only under `make corners`. CI aims at 30 minutes, and the loop rows
+cannot meet that on transistors, so the aim stays in signoff/pending with the measured time.

@@ -39,3 +39,8 @@ period at -40 C and 125 C, TC restored), which would put accuracy_10m near 0.85%
 accounts for about 0.09 %/V and the sample switches for 0.02 %/V. The next attempt must take the supply out of the
 discharge width itself, for example with a discharge driver inside the front end whose two edges are made by the
 same kind of device from a supply that does not follow VDD, and then recheck the reset residue.
+
+The `.ci/run` of commit 7d363d2, with the new start state and settling test but the same circuits, read 0.660 %/V
+at tt, 1.261 %/V at slow and 0.389 %/V at fast. Its trims landed on the same codes at tt, and the spread against
+the earlier run (0.610, 1.177 and 0.314 %/V) is of the size of the loop's 0.01% reading noise over 0.18 V plus the
+two-run trim's residue at fast.
