@@ -44,3 +44,13 @@ The `.ci/run` of commit 7d363d2, with the new start state and settling test but 
 at tt, 1.261 %/V at slow and 0.389 %/V at fast. Its trims landed on the same codes at tt, and the spread against
 the earlier run (0.610, 1.177 and 0.314 %/V) is of the size of the loop's 0.01% reading noise over 0.18 V plus the
 two-run trim's residue at fast.
+
+A third attempt tried the discharge driver itself, in the same 1.5 us loop decks at slow. A two-inverter driver
+with svt PMOS (pfet_01v8, 0.84 um and 2.6 um, NMOS 0.42 um and 1.3 um, all L = 0.15 um) in place of buf_2 on
+PH_DCHG_10M brought the width's excess over the VCO period, read at 0.5 V, to 72.1 ps at 1.62 V, 86.3 ps at 1.8 V
+and 84.2 ps at 1.98 V. The change over the lower half falls from 22 ps to 14 ps, about 0.3 %/V, and the rest comes
+from the flop and nor2b_1 ahead of it, whose PMOS are hvt as well. An lvt PMOS has no model bin at L = 0.15 um.
+Even with this driver and the smaller replica the slow corner would stay near 0.9 %/V, so the row stays unmet with
+its best figures (0.610 %/V at tt and 1.177 %/V at slow, `.ci/run` of commit b76a567; 0.314 %/V at fast) until
+the discharge width is made without the supply, for example from a front-end driver on a regulated rail with both
+edges timed from CLK_VCO by matched paths.
