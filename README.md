@@ -54,7 +54,7 @@ extracted netlist.
 | accuracy_10m         | at most 1.0%        | 0.696% (-0.41%, +0.11%, +0.70%) | 0.693% (-0.61%, -0.07%, +0.69%) | 0.373% (-0.36%, +0.06%, +0.37%) |
 | accuracy_10m_stretch | at most 0.5%        | 0.696% (not met)      | 0.693% (not met)         | 0.373%                   |
 | accuracy_2m5         | at most 1.2%        | not run in CI         | not run in CI            | not run in CI            |
-| accuracy_10m_mismatch | at most 1.0%       | not run in CI         |                          |                          |
+| accuracy_10m_mismatch | at most 1.0%       | 0.973% (five samples, outside CI) |                |                          |
 | supply_sensitivity   | at most 0.4 %/V     | 0.660 %/V (not met)   | 1.261 %/V (not met)      | 0.389 %/V                |
 | supply_ripple        | at most 0.3%        | 0.165%                | 0.052%                   | 0.068%                   |
 | loop_stability_10m   | overshoot at most 20% | 1.50% (L 0.24)      | 3.34% (L 0.21)           | 4.30% (L 0.19)           |
@@ -62,7 +62,10 @@ extracted netlist.
 | frontend_drift_10m   | at most 1.0%        | 0.383%                | 0.553%                   | 0.360%                   |
 
 The accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and
-1.8 V. The accuracy and supply testbenches stop their trim after two loop runs, so their 27 C reading carries the
+1.8 V. The mismatch row comes from `CLIPFLL_FULL=1 signoff sim signoff/clip_fll.toml accuracy_10m --corner tt
+--samples 5` at commit fe92fc7, whose code and circuits are those of 7d363d2 (29 minutes and 11,700 s of CPU on eight cores, with the nominal part).
+Its samples read 0.576%, 0.542%, 0.757%, 0.973% and 0.538%. The worst, sample 4, reads -0.97%, -0.41% and +0.14%,
+so most of it is the residue of its two-run trim at 27 C. The accuracy and supply testbenches stop their trim after two loop runs, so their 27 C reading carries the
 trim's residue (0.56% at fast in the supply testbench). The supply row is not met at tt and slow. The front end
 alone gives 0.35 to 0.42 %/V in the lower half of the supply range at every corner, and the width of the discharge
 pulse at the switches adds about 0.5 %/V at slow (design note "Loop: where the supply sensitivity comes from").
