@@ -61,15 +61,16 @@ extracted netlist.
 | loop_stability_2m5   | overshoot at most 20% | 0.89% (L 0.21)      | 2.07% (L 0.28)           | 1.06% (L 0.21)           |
 | frontend_drift_10m   | at most 1.0%        | 0.383%                | 0.553%                   | 0.360%                   |
 
-The accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and
-1.8 V. The mismatch row comes from `CLIPFLL_FULL=1 signoff sim signoff/clip_fll.toml accuracy_10m --corner tt
---samples 5` at commit fe92fc7, whose code and circuits are those of 7d363d2 (29 minutes and 11,700 s of CPU on eight cores, with the nominal part).
-Its samples read 0.576%, 0.542%, 0.757%, 0.973% and 0.538%. The worst, sample 4, reads -0.97%, -0.41% and +0.14%,
-so most of it is the residue of its two-run trim at 27 C. The accuracy and supply testbenches stop their trim after two loop runs, so their 27 C reading carries the
-trim's residue (0.56% at fast in the supply testbench). The supply row is not met at tt and slow. The front end
-alone gives 0.35 to 0.42 %/V in the lower half of the supply range at every corner, and the width of the discharge
-pulse at the switches adds about 0.5 %/V at slow (design note "Loop: where the supply sensitivity comes from").
-Every row that is not met, and every part not built, is listed with its reason in signoff/pending.
+The accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and 1.8 V.
+The mismatch row comes from `CLIPFLL_FULL=1 signoff sim signoff/clip_fll.toml accuracy_10m --corner tt --samples 5`
+at commit fe92fc7, whose code and circuits are those of 7d363d2 (29 minutes and 11,700 s of CPU on eight cores, with
+the nominal part). Its samples read 0.576%, 0.542%, 0.757%, 0.973% and 0.538%. The worst, sample 4, reads -0.97%,
+-0.41% and +0.14%, so most of it is the residue of its two-run trim at 27 C. The accuracy and supply testbenches
+stop their trim after two loop runs, so their 27 C reading carries the trim's residue (0.56% at fast in the supply
+testbench). The supply row is not met at tt and slow. The front end alone gives 0.35 to 0.42 %/V in the lower half
+of the supply range at every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow
+(design note "Loop: where the supply sensitivity comes from"). Every row that is not met, and every part not built,
+is listed with its reason in signoff/pending.
 
 The front end alone drifts by +0.38% at -40 C and -0.37% at 125 C at tt (frontend_drift_10m, TC restored). With the
 kit's flat res_xhigh_po the same front end reads -2.24% and +4.71% (section 3). The rows model_agreement,
