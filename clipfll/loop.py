@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -81,8 +82,11 @@ def tc_netlist(netlist, workdir):
                              lambda match: "xhigh_po_tc" + (match.group(1) or ""), text)
     if count == 0:
         raise LoopError(f"{netlist} holds no {XHIGH_KIT} to restore")
+    # Runs side by side share the copy, so it is replaced whole, never rewritten in place
     path = Path(workdir) / "cells_xhigh_tc.spice"
-    path.write_text(f".include {XHIGH_TC}\n" + swapped)
+    draft = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    draft.write_text(f".include {XHIGH_TC}\n" + swapped)
+    os.replace(draft, path)
     return path
 
 
