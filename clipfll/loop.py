@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -284,15 +283,15 @@ def divider_vr(header, netlist, workdir, vdd, temp, restore_tc=False):
                       ".endc",
                       ".end",
                       ""])
-    path = workdir / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (workdir / f"{name}.log").write_text(done.stdout + done.stderr)
-    match = re.search(r"v\(xfrontend\.vr\)\s*=\s*(\S+)", done.stdout)
-    if done.returncode != 0 or not match:
-        raise LoopError(f"ngspice found no VR in {path}; see {name}.log")
+    try:
+        ngspice.run(text, workdir, name)
+    except ngspice.NgspiceError as error:
+        raise LoopError(str(error)) from None
+    log = (workdir / f"{name}.log").read_text(errors="replace")
+    match = re.search(r"v\(xfrontend\.vr\)\s*=\s*(\S+)", log)
+    if not match:
+        raise LoopError(f"ngspice printed no VR; see {workdir / name}.log")
     vr = float(match.group(1))
     if not 0 < vr < vdd:
-        raise LoopError(f"{path}: VR of {vr:g} V lies outside the supply")
+        raise LoopError(f"{workdir / name}.sp: VR of {vr:g} V lies outside the supply")
     return vr
