@@ -15,7 +15,8 @@ fll_frontend leakage testbench
 .param coarse  = 26
 .param fine    = 32
 .param edge    = 0.15n
-.param hold_at = 0.5
+* VC holds at the divider's VR, where a discharge ends at lock.
+.param hold_at = 0.616
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k + 1))}
 
 * ----------------------------------------------------------------------------
@@ -99,15 +100,17 @@ Vmeter probe xdut.vc 0
 .control
 set num_threads=1
 save vdd xdut.vc xdut.vr vin i(vmeter)
-tran 0.1n 120n 0 0.5n
+tran 0.1n 400n 0 0.5n
 
 * Charge of the ramp gives the capacitance on VC
 meas tran q_ramp integ i(vmeter) from=15n to=40n
 meas tran v_top  find v(xdut.vc) at=15n
 meas tran v_hold find v(xdut.vc) at=40n
-meas tran i_leak avg i(vmeter) from=60n to=120n
-meas tran vr     avg v(xdut.vr) from=60n to=120n
-meas tran vsup   avg v(vdd) from=60n to=120n
+* The idle R0 legs follow VC through their own resistance, and the body capacitance
+* of the 24 units of the 2.5 MHz leg settles with about 7 ns, so leakage is read late.
+meas tran i_leak avg i(vmeter) from=250n to=400n
+meas tran vr     avg v(xdut.vr) from=250n to=400n
+meas tran vsup   avg v(vdd) from=250n to=400n
 
 * i(vmeter) flows from the probe into VC, so leakage into VC reads negative.
 let c_vc    = q_ramp/(v_hold - v_top)

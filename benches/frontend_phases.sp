@@ -92,7 +92,7 @@ Cota_vrs vrs 0 20f
 * R0 probe, live in the operating point only
 Iforce 0 xdut.vc dc {iforce} pwl(0 0 1 0)
 
-.ic v(vin)={0.49*vdd}
+.ic v(vin)={0.616*vdd}
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -35,9 +35,9 @@ XIR3   high         0 0 vdd_logic vdd_logic  range_b_2m5  sky130_fd_sc_hd__inv_1
 XIR4   range_b_2m5  0 0 vdd_logic vdd_logic  range_2m5    sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
-* Inputs at VDD/2 through the hold network
+* Inputs at the divider's VR (0.616 VDD) through the hold network
 * ----------------------------------------------------------------------------
-VCM    cm     0     DC {vdd/2}
+VCM    cm     0     DC {0.616*vdd}
 VDIFF  diff   0     DC 0 AC 1
 EPOS   src_p  cm    diff 0   0.5
 ENEG   src_n  cm    diff 0  -0.5

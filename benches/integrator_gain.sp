@@ -35,9 +35,9 @@ XIR3   high         0 0 vdd_logic vdd_logic  range_b_2m5  sky130_fd_sc_hd__inv_1
 XIR4   range_b_2m5  0 0 vdd_logic vdd_logic  range_2m5    sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
-* Differential input around VDD/2, through the hold network
+* Differential input around the divider's VR (0.616 VDD), through the hold network
 * ----------------------------------------------------------------------------
-VCM    cm     0     DC {vdd/2}
+VCM    cm     0     DC {0.616*vdd}
 VDIFF  diff   0     DC 0 AC 1
 EPOS   src_p  cm    diff 0   0.5
 ENEG   src_n  cm    diff 0  -0.5
@@ -82,7 +82,8 @@ XL5  vdd_vco  vctrl_2m5  ring  vco_gate_quad
 .control
 set num_threads=1
 let alpha = 0.8
-let kfe   = 0.62
+* K_FE = VR ln(VDD/VR) at VR = 0.616 VDD and 1.8 V
+let kfe   = 0.537
 let kvco  = 4
 
 * ----------------------------------------------------------------------------

@@ -41,7 +41,7 @@ XIR4     range_b_2m5  0 0 vdd_logic vdd_logic  range_2m5    sky130_fd_sc_hd__inv
 * Differential steps, +vstep and then -vstep
 * ----------------------------------------------------------------------------
 * The 2.5 MHz range slews four times slower, so its step reverses later.
-VCM        cm         0          DC {vdd/2}
+VCM        cm         0          DC {0.616*vdd}
 VDIFF_10M  diff_10m   0          PWL(0 {vstep} 10u {vstep} 10.002u {-vstep})
 VDIFF_2M5  diff_2m5   0          PWL(0 {vstep} 36u {vstep} 36.002u {-vstep})
 EPOS_10M   src_p_10m  cm         diff_10m 0   0.5

@@ -14,14 +14,15 @@ Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}
 .include build/phase_gen/fll_phase_gen.spice
 
 * Start near lock, with the held samples at the divider ratio
-.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.497*vsupply} v(xdut.xvco.ring1)=0
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.616*vsupply} v(xdut.xvco.ring1)=0
 
 .control
 set num_threads=1
 save v(clk_out) i(vsupply)
 
-* 10 MHz range
-tran 1n 6.4u 0 0.25n
+* 10 MHz range, 80 periods: from about 2% off at L near 0.19 the loop needs some 36
+* periods before the meter's 32-period window
+tran 1n 8u 0 0.25n
 write typ_10m.raw v(clk_out) i(vsupply)
 
 * 2.5 MHz range

@@ -22,37 +22,49 @@ XMRSTS     SERIES    RST_GATE    VDD      VDD  sky130_fd_pr__pfet_01v8_hvt W=3  
 * R0 legs
 * ----------------------------------------------------------------------------
 
-* Both legs are strings of one 9 kohm unit, so R0_2M5 is exactly 4 R0_10M. The legs
+* Both legs are strings of one 8.8 kohm unit, so R0_2M5 is exactly 4 R0_10M. The legs
 * stay separate because an idle section below a shared tap would recharge from C0.
+* The divider's high_po units share this unit, so a change of its length also moves
+* the TC balance, by about 1.6 joints per percent of its value.
 
 * 10 MHz leg
-XR10M_1    VC        R10M_1    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06  $ narrow unit, 8.98 kohm
-XR10M_2    R10M_1    R10M_2    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR10M_3    R10M_2    R10M_3    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR10M_4    R10M_3    TAP_10M   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
+XR10M_1    VC        R10M_1    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86  $ narrow unit, 8.78 kohm
+XR10M_2    R10M_1    R10M_2    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR10M_3    R10M_2    R10M_3    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR10M_4    R10M_3    R10M_4    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR10M_5    R10M_4    R10M_5    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR10M_6    R10M_5    TAP_10M   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
 
 * 2.5 MHz leg
-XR2M5_1    VC        R2M5_1    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_2    R2M5_1    R2M5_2    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_3    R2M5_2    R2M5_3    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_4    R2M5_3    R2M5_4    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_5    R2M5_4    R2M5_5    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_6    R2M5_5    R2M5_6    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_7    R2M5_6    R2M5_7    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_8    R2M5_7    R2M5_8    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_9    R2M5_8    R2M5_9    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_10   R2M5_9    R2M5_10   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_11   R2M5_10   R2M5_11   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_12   R2M5_11   R2M5_12   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_13   R2M5_12   R2M5_13   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_14   R2M5_13   R2M5_14   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_15   R2M5_14   R2M5_15   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XR2M5_16   R2M5_15   TAP_2M5   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
+XR2M5_1    VC        R2M5_1    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_2    R2M5_1    R2M5_2    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_3    R2M5_2    R2M5_3    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_4    R2M5_3    R2M5_4    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_5    R2M5_4    R2M5_5    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_6    R2M5_5    R2M5_6    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_7    R2M5_6    R2M5_7    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_8    R2M5_7    R2M5_8    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_9    R2M5_8    R2M5_9    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_10   R2M5_9    R2M5_10   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_11   R2M5_10   R2M5_11   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_12   R2M5_11   R2M5_12   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_13   R2M5_12   R2M5_13   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_14   R2M5_13   R2M5_14   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_15   R2M5_14   R2M5_15   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_16   R2M5_15   R2M5_16   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_17   R2M5_16   R2M5_17   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_18   R2M5_17   R2M5_18   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_19   R2M5_18   R2M5_19   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_20   R2M5_19   R2M5_20   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_21   R2M5_20   R2M5_21   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_22   R2M5_21   R2M5_22   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_23   R2M5_22   R2M5_23   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XR2M5_24   R2M5_23   TAP_2M5   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
 
 * Discharge switches
 * One unit for every switch, so Ron/R0 is the same on both ranges and one replica
 * serves both.
-XMD10M_1   TAP_10M   PH_DCHG_10M VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.33  L=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24  $ eight units, Ron 0.2% of R0
+XMD10M_1   TAP_10M   PH_DCHG_10M VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.33  L=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24  $ eight units, Ron 0.14% of R0
 XMD10M_2   TAP_10M   PH_DCHG_10M VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.33  L=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 XMD10M_3   TAP_10M   PH_DCHG_10M VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.33  L=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 XMD10M_4   TAP_10M   PH_DCHG_10M VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.33  L=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
@@ -68,44 +80,44 @@ XMD2M5_2   TAP_2M5   PH_DCHG_2M5 VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.3
 * ----------------------------------------------------------------------------
 
 * TC tap, a design constant
-* VR is joint 67 of a string of 118 xhigh_po segments of 3.0 kohm, counted from
-* VDD. R1 is segments 1 to 67 (200 kohm). R2 is segments 68 to 118 (152 kohm),
-* 5 high_po units (45 kohm) and the replica. One joint moves the period drift by
-* about 4 ppm/K. Away from the tap, runs of 31 and 23 segments are drawn as one
-* resistor of the same value, because each xhigh_po body is a behavioural element
-* that ngspice evaluates at every iteration. Joints 63 to 72 stay open as taps.
+* VR is joint 51 of a string of 118 xhigh_po segments of 3.0 kohm, counted from VDD.
+* R1 is segments 1 to 51 (153 kohm). R2 is segments 52 to 118 (201 kohm), 5 high_po
+* units (44 kohm) and the replica. One joint moves the period drift by about
+* 3 ppm/K. Away from the tap, runs of 23 and 31 segments are drawn as one resistor
+* of the same value, because each xhigh_po body is a behavioural element that
+* ngspice evaluates at every iteration. Joints 47 to 56 stay open as taps.
 
 * R1
-XRD_1_31   VDD       DIV_31    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=62.99  $ 31 segments as one, same 93 kohm
-XRD_32_62  DIV_31    DIV_62    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=62.99
-XRD_63     DIV_62    DIV_63    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_64     DIV_63    DIV_64    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_65     DIV_64    DIV_65    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_66     DIV_65    DIV_66    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_67     DIV_66    VR        VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_1_23   VDD       DIV_23    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=46.73  $ 23 segments as one, same 69 kohm
+XRD_24_46  DIV_23    DIV_46    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=46.73
+XRD_47     DIV_46    DIV_47    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_48     DIV_47    DIV_48    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_49     DIV_48    DIV_49    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_50     DIV_49    DIV_50    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_51     DIV_50    VR        VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
 
 * R2, xhigh_po part
-XRD_68     VR        DIV_68    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_69     DIV_68    DIV_69    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_70     DIV_69    DIV_70    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_71     DIV_70    DIV_71    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_72     DIV_71    DIV_72    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
-XRD_73_95  DIV_72    DIV_95    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=46.73  $ 23 segments as one, same 69 kohm
-XRD_96_118 DIV_95    HIGH_0    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=46.73
+XRD_52     VR        DIV_52    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_53     DIV_52    DIV_53    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_54     DIV_53    DIV_54    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_55     DIV_54    DIV_55    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_56     DIV_55    DIV_56    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=2
+XRD_57_87  DIV_56    DIV_87    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=62.99  $ 31 segments as one, same 93 kohm
+XRD_88_118 DIV_87    HIGH_0    VSS  sky130_fd_pr__res_xhigh_po_1p41  L=62.99
 
 * R2, high_po part
-XRH_1      HIGH_0    HIGH_1    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06  $ same unit as R0
-XRH_2      HIGH_1    HIGH_2    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XRH_3      HIGH_2    HIGH_3    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XRH_4      HIGH_3    HIGH_4    VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
-XRH_5      HIGH_4    REPLICA   VSS  sky130_fd_pr__res_high_po_0p35   L=8.06
+XRH_1      HIGH_0    HIGH_1    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86  $ same unit as R0
+XRH_2      HIGH_1    HIGH_2    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XRH_3      HIGH_2    HIGH_3    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XRH_4      HIGH_3    HIGH_4    VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
+XRH_5      HIGH_4    REPLICA   VSS  sky130_fd_pr__res_high_po_0p35   L=7.86
 
 * Replica switch
-XMREP      REPLICA   VDD         VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.39  L=0.15 nf=1 ad=0.4031 as=0.4031 pd=3.36 ps=3.36  $ Ron_rep/R2 = 1.39 Ron/R0, same L as the switches
+XMREP      REPLICA   VDD         VSS      VSS  sky130_fd_pr__nfet_01v8     W=1.81  L=0.15 nf=1 ad=0.5249 as=0.5249 pd=4.2 ps=4.2  $ Ron_rep/R2 = 1.26 Ron/R0, same L as the switches
 
 * VR decoupling
 * The caps split as R2 to R1, so VR follows a VDD step at once.
-XCVR_UP    VDD       VR        sky130_fd_pr__cap_mim_m3_1   W=22.07 L=22.07  $ 0.99 pF, R2/R1 of XCVR_DN
+XCVR_UP    VDD       VR        sky130_fd_pr__cap_mim_m3_1   W=28.14 L=28.14  $ 1.61 pF, R2/R1 of XCVR_DN
 XCVR_DN    VR        VSS       sky130_fd_pr__cap_mim_m3_1   W=22.2  L=22.2   $ 1.0 pF
 
 * ----------------------------------------------------------------------------

@@ -119,7 +119,37 @@ def accuracy(args, header, netlist, workdir):
     print(f"trim_f_mhz = {best.frequency_hz / 1e6:.6f}")
     print(f"trim_code = {best.code}")
     print(f"trim_runs = {len(steps)}")
+    flat_tc_estimate(args.range_name, vdd, dict(zip(ACCURACY_TEMPS, errors)), header, netlist,
+                     workdir / "flat_tc")
     print(f"err_pct = {worst_error_pct(errors):.4f}")
+
+
+def flat_tc_estimate(range_name, vdd, errors, header, netlist, workdir):
+    """What the same part would read with the kit's flat res_xhigh_po, an estimate.
+
+    No loop runs with the flat device. The front end's balance period at the
+    nominal code is found at each temperature with the TC restored and with
+    the kit's device, and the loop's measured error is carried over by the
+    ratio of their changes from 27 C: f moves as 1/period, and the trim at
+    27 C is the same for both devices.
+    """
+    shifts = {}
+    for name, restore_tc in (("restored", True), ("flat", False)):
+        balances = frontend.drift(header, netlist, Path(workdir) / name, vdd, restore_tc=restore_tc,
+                                  range_name=range_name)
+        periods = {temp: result.period_s for temp, result in balances.items()}
+        shifts[name], _ = frontend.shifts_pct(periods)
+    flat = []
+    for temp, error in errors.items():
+        restored_shift = shifts["restored"].get(temp, 0.0)
+        flat_shift = shifts["flat"].get(temp, 0.0)
+        estimate = ((1 + error / 100) * (1 + restored_shift / 100) / (1 + flat_shift / 100) - 1) * 100
+        flat.append(estimate)
+        if temp in shifts["flat"]:
+            print(f"frontend_shift_{label(temp, 'c')}_pct = {restored_shift:.4f}")
+            print(f"frontend_shift_flat_{label(temp, 'c')}_pct = {flat_shift:.4f}")
+        print(f"flat_tc_estimated_signed_err_{label(temp, 'c')}_pct = {estimate:.4f}")
+    print(f"flat_tc_estimated_err_pct = {worst_error_pct(flat):.4f}")
 
 
 def supply(args, header, netlist, workdir):

@@ -11,7 +11,7 @@ CODE_MAX       = 63
 
 # Capacitance on VC against code, from the front-end trim testbench at tt on
 # the extracted front end (codes 0/0, 26/32 and 63/63)
-C_FIXED_F      = 0.695e-12
+C_FIXED_F      = 0.721e-12
 C_COARSE_F     = 11.5e-15
 C_FINE_F       = 0.254e-15
 
@@ -19,7 +19,7 @@ C_FINE_F       = 0.254e-15
 # The enable clamp takes about 1 mV out of VCTRL before EN rises (1.05 mV at
 # tt, 125 C), which the loop needs some 30 periods to win back. A run starts
 # higher by the dip, read DIP_READ_EDGES edge times after EN and learnt.
-DIVIDER_RATIO  = 0.497
+DIVIDER_RATIO  = 0.616
 VCTRL_GUESS    = {"10M": 0.8, "2M5": 0.8}
 VCTRL_OFFSET   = {"10M": 0.0, "2M5": 0.0}
 ENABLE_DIP_V   = 1.0e-3

@@ -9,22 +9,22 @@
 # Runs of the res_xhigh_po string as first joint, last joint and drawn length,
 # counted from VDD. The joint named by divider_tap is VR and the last joint is
 # HIGH_0, the top of the high_po part.
-set divider_tap 67
+set divider_tap 51
 set divider_runs {
-    {1   31   62.99}
-    {32  62   62.99}
-    {63  63   2}
-    {64  64   2}
-    {65  65   2}
-    {66  66   2}
-    {67  67   2}
-    {68  68   2}
-    {69  69   2}
-    {70  70   2}
-    {71  71   2}
-    {72  72   2}
-    {73  95   46.73}
-    {96  118  46.73}
+    {1   23   46.73}
+    {24  46   46.73}
+    {47  47   2}
+    {48  48   2}
+    {49  49   2}
+    {50  50   2}
+    {51  51   2}
+    {52  52   2}
+    {53  53   2}
+    {54  54   2}
+    {55  55   2}
+    {56  56   2}
+    {57  87   62.99}
+    {88  118  62.99}
 }
 
 # ----------------------------------------------------------------------------
@@ -39,7 +39,7 @@ set high   sky130_fd_pr__res_high_po_0p35
 set xhigh  sky130_fd_pr__res_xhigh_po_1p41
 set mim    sky130_fd_pr__cap_mim_m3_1
 
-set r0_length    8.06
+set r0_length    7.86
 set long_run     10.0
 set coarse_unit  2.3
 set fixed_units  27
@@ -62,7 +62,7 @@ set device_gap     1.4
 # Unit order of the R0 array: 10M leg (A), 2.5M leg (B), divider high_po (C).
 # The 10M leg is numbered from the right, so that its last unit sits at the
 # left end beside its switches and the other strings end at the right end.
-set r0_order {A B B C B B A B B C B B A B B C B B A B B C B C B}
+set r0_order {A B B C B B A B B C B B A B B B B A B B C B B A B B C B B A B B B C B}
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -411,9 +411,10 @@ foreach b [column_order $fine_columns] {
 # ----------------------------------------------------------------------------
 
 set strings {
-    A {VC R10M_1 R10M_2 R10M_3 TAP_10M}
+    A {VC R10M_1 R10M_2 R10M_3 R10M_4 R10M_5 TAP_10M}
     B {VC R2M5_1 R2M5_2 R2M5_3 R2M5_4 R2M5_5 R2M5_6 R2M5_7 R2M5_8 R2M5_9 R2M5_10
-       R2M5_11 R2M5_12 R2M5_13 R2M5_14 R2M5_15 TAP_2M5}
+       R2M5_11 R2M5_12 R2M5_13 R2M5_14 R2M5_15 R2M5_16 R2M5_17 R2M5_18 R2M5_19 R2M5_20 R2M5_21
+       R2M5_22 R2M5_23 TAP_2M5}
     C {HIGH_0 HIGH_1 HIGH_2 HIGH_3 HIGH_4 REPLICA}
 }
 set prefix {A XR10M B XR2M5 C XRH}
@@ -452,7 +453,7 @@ set x [resistor XR0_DUMMY_R $high R0 $x $r0_length VSS VSS]
 for {set i 1} {$i <= 2} {incr i} {
     set x [mosfet XMD2M5_$i $nfet R0 $x 1.33 0.15 TAP_2M5 PH_DCHG_2M5 VSS VSS]
 }
-set x [mosfet XMREP $nfet R0 $x 1.39 0.15 REPLICA VDD VSS VSS]
+set x [mosfet XMREP $nfet R0 $x 1.81 0.15 REPLICA VDD VSS VSS]
 
 # ----------------------------------------------------------------------------
 # Divider row
@@ -460,7 +461,7 @@ set x [mosfet XMREP $nfet R0 $x 1.39 0.15 REPLICA VDD VSS VSS]
 
 # VR decoupling and hold capacitors
 set x 0.0
-set x [plate XCVR_UP XHIGH $x 22.07 VDD VR]
+set x [plate XCVR_UP XHIGH $x 28.14 VDD VR]
 set x [plate XCVR_DN XHIGH $x 22.2  VR  VSS]
 set x [plate XCVRS   XHIGH $x 15.66 VRS VSS]
 set x [plate XCHOLD  XHIGH $x 11.03 VIN VSS]

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# test_benches.py    Loop gain fit, worst picks and run lengths
+# test_benches.py    Loop gain fit, worst picks, run lengths and the flat-TC estimate
 # ----------------------------------------------------------------------------
+
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -87,3 +89,21 @@ def test_lsb_register_only_on_even_codes():
     assert loop.lsb_driver(loop.Run(vctrl=0.8, periods=60))[0].startswith("Vtc0_n")
     assert any("dfrtn" in line for line in loop.lsb_driver(loop.Run(vctrl=0.8, periods=60,
                                                                       lsb_toggle_at=4e-6)))
+
+
+def test_flat_tc_estimate_carries_the_error_over(monkeypatch, capsys):
+    shifts = {True: {-40.0: 0.25, 125.0: -0.13}, False: {-40.0: -2.24, 125.0: 4.71}}
+
+    def fake_drift(header, netlist, workdir, vdd, *, restore_tc=True, **options):
+        periods = {27.0: 100e-9}
+        periods.update({temp: 100e-9 * (1 + shift / 100) for temp, shift in shifts[restore_tc].items()})
+        return {temp: SimpleNamespace(period_s=period) for temp, period in periods.items()}
+
+    monkeypatch.setattr(benches.frontend, "drift", fake_drift)
+    benches.flat_tc_estimate("10M", 1.8, {-40.0: -0.4, 27.0: 0.1, 125.0: 0.7}, None, None, "unused")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = (0.996 * 1.0025 / 0.9776 - 1) * 100
+    assert float(figures["flat_tc_estimated_signed_err_m40c_pct"]) == pytest.approx(expected, abs=1e-4)
+    assert float(figures["flat_tc_estimated_signed_err_27c_pct"]) == pytest.approx(0.1, abs=1e-4)
+    assert float(figures["flat_tc_estimated_err_pct"]) == pytest.approx(
+        abs((1.007 * 0.9987 / 1.0471 - 1) * 100), abs=1e-4)

@@ -90,11 +90,12 @@ through `temper`, with tc1 and tc2 read from the same model card. Those testbenc
 copy of the netlist that signoff gives them. tests/test_xhigh_po_tc.py checks that the copy follows the model card
 at -40 C, 27 C and 125 C while the kit's device stays flat. Nothing of the kit is committed.
 
-The front end alone shows what the restored TC does. Its balance period at the nominal code moves by +0.25% at
--40 C and -0.13% at 125 C against 27 C at tt with the TC restored, and by -2.24% and +4.71% with the kit's flat
-device (`python3 -m clipfll.frontend drift` and `drift --flat-tc` through the frontend_drift testbench, on the
-schematic at joint 67, as recorded in the design note on the tap rebalance). No whole-loop run is made with the flat
-device.
+The front end alone shows what the restored TC does. At tt its balance period at the nominal code moves by +0.04%
+at -40 C and +0.20% at 125 C against 27 C with the TC restored, and by -2.21% and +4.64% with the kit's flat
+device. The accuracy testbenches print both, from the balance search of the frontend_drift testbench at the run's
+corner, and carry the loop's measured error over by their ratio as an estimate of what the same part would read
+with the flat device (flat_tc_estimated_err_pct, 4.14% at tt in place of 0.24%). No whole-loop run is made with the
+flat device.
 
 ## 4. Sign-off
 

@@ -14,14 +14,14 @@ The rows are listed below from the bottom of the cell to the top.
 | row        | contents                                                                                    |
 |------------|---------------------------------------------------------------------------------------------|
 | divider    | CVR_UP, CVR_DN, CVRS and CHOLD, the ten short res_xhigh_po runs standing in one array with a dummy at each end, and the four long runs lying in a stack with a dummy above and below |
-| R0         | the eight 10 MHz discharge switches, 25 res_high_po units (both R0 legs and the divider's high_po part, interleaved) with a dummy at each end, then the two 2.5 MHz switches and the replica NMOS |
+| R0         | the eight 10 MHz discharge switches, 35 res_high_po units (both R0 legs and the divider's high_po part, interleaved) with a dummy at each end, then the two 2.5 MHz switches and the replica NMOS |
 | transistor | coarse trim switches and pull-ups, the sample and reset switches, fine trim switches and pull-ups |
 | capacitor  | coarse bank with the fixed part of C0, XCSER, both XCPAR plates, fine bank                   |
 
 The long divider runs (62.99 um and 46.73 um) are each drawn as one resistor, turned across the row, with the R1
 and R2 runs alternating in the stack and every level shifted by 1.5 um so that no head stub crosses another head.
-The R0 array begins with the last unit of the 10 MHz leg (XR10M_4) and ends with the last units of the divider
-and the 2.5 MHz leg (XRH_5, XR2M5_16). Each tap therefore meets its own switches at its own end of the array, in
+The R0 array begins with the last unit of the 10 MHz leg (XR10M_6) and ends with the last units of the divider
+and the 2.5 MHz leg (XRH_5, XR2M5_24). Each tap therefore meets its own switches at its own end of the array, in
 the same orientation as the replica, and TAP_10M is a short strap with no TAP_2M5 run beside it.
 
 All C0 units are 2.3 um MIM units of 12.0 fF in one array of eight rows framed by a ring of dummy units. The
@@ -35,7 +35,7 @@ The picture doc/fll_frontend_layout.png is written from the GDS by
 
 ## 2. Area
 
-The cell measures 228.7 um by 132.0 um, an area of 30,175 um² (figure fll_frontend.area_um2 of
+The cell measures 228.7 um by 137.7 um, an area of 31,487 um² (figure fll_frontend.area_um2 of
 `signoff run signoff/fll_frontend.toml --only drc,lvs,pex,faults`). The coarse array with its fixed columns and the
 transistor row below it set the width.
 
@@ -43,22 +43,22 @@ transistor row below it set the width.
 
 The schematic carries no estimated wire loads, and every simulation of the drawn block takes its parasitics from
 the extracted netlist, written by `signoff extract signoff/fll_frontend.toml fll_frontend`. Its wiring capacitance
-is 1064 fF in all (figure fll_frontend.wiring_fF of the pex check). The table gives the sum of all its capacitors
+is 1133 fF in all (figure fll_frontend.wiring_fF of the pex check). The table gives the sum of all its capacitors
 on each net against the budget of the plan's section on budgets.
 
 | net     | extracted | budget                                         |
 |---------|-----------|------------------------------------------------|
-| VC      | 144.3 fF  | C0 range 0.72 pF to 1.40 pF counting wiring    |
-| TAP_10M | 13.9 fF   | 10 fF on the active R0 tap, junctions included |
+| VC      | 148.9 fF  | C0 range 0.72 pF to 1.40 pF counting wiring    |
+| TAP_10M | 13.8 fF   | 10 fF on the active R0 tap, junctions included |
 | TAP_2M5 | 4.3 fF    |                                                |
-| SERIES  | 124.1 fF  |                                                |
+| SERIES  | 124.2 fF  |                                                |
 
 Part of these figures belongs to the MIM units themselves. Magic extracts about 0.6 fF from top plate to bottom
-plate and 0.19 fF from top plate to substrate for every unit, beside the device. Of the 144.3 fF on VC, 60.0 fF is
+plate and 0.19 fF from top plate to substrate for every unit, beside the device. Of the 148.9 fF on VC, 64.0 fF is
 to VSS, 32.9 fF to CBOT5, 16.8 fF to CBOT4 and 9.7 fF to SERIES. The bottom plate nets carry 8.0 fF (CBOT0) to
 80.5 fF (CBOT5) and 8.4 fF (FBOT0) to 69.2 fF (FBOT5).
 
-TAP_10M is still over its budget, although it no longer runs beside TAP_2M5. Nearly all of its 13.9 fF is to VSS,
+TAP_10M is still over its budget, although it no longer runs beside TAP_2M5. Nearly all of its 13.8 fF is to VSS,
 spread over the eight discharge switches, each of which brings its drain stub next to the source stub on the other
 side of its gate and its own body ring. A shorter strap would need the eight switches drawn as one multi-finger
 device with shared drains.
@@ -72,22 +72,27 @@ the fast corner the low ones at 125 C.
 
 | figure                        | tt        | slow      | fast      | plan                       |
 |-------------------------------|-----------|-----------|-----------|----------------------------|
-| C0 at code 0/0                | 0.695 pF  | 0.784 pF  | 0.615 pF  | 0.72 pF or less at tt      |
-| C0 at the nominal code 26/32  | 1.011 pF  | 1.165 pF  | 0.875 pF  | near 1.00 pF at tt         |
-| C0 at code 63/63              | 1.436 pF  | 1.679 pF  | 1.222 pF  | 1.40 pF or more at tt      |
-| code 0/0 over nominal         | 0.687     | 0.673     | 0.703     | 0.781 or less (1/1.28)     |
-| code 63/63 over nominal       | 1.421     | 1.442     | 1.397     | 1.333 or more (1/0.75)     |
+| C0 at code 0/0                | 0.721 pF  | 0.811 pF  | 0.641 pF  | 0.72 pF or less at tt      |
+| C0 at the nominal code 26/32  | 1.038 pF  | 1.192 pF  | 0.901 pF  | near 1.00 pF at tt         |
+| C0 at code 63/63              | 1.463 pF  | 1.707 pF  | 1.249 pF  | 1.40 pF or more at tt      |
+| code 0/0 over nominal         | 0.695     | 0.680     | 0.711     | 0.781 or less (1/1.28)     |
+| code 63/63 over nominal       | 1.410     | 1.432     | 1.386     | 1.333 or more (1/0.75)     |
 | coarse step, average          | 11.5 fF   | 13.9 fF   | 9.4 fF    |                            |
-| coarse step, 31 to 32         | 17.6 fF   | 20.5 fF   | 14.8 fF   |                            |
+| coarse step, 31 to 32         | 17.8 fF   | 20.7 fF   | 15.0 fF   |                            |
 | fine span                     | 16.1 fF   | 19.5 fF   | 13.1 fF   |                            |
-| fine span over the MSB step   | 0.91      | 0.95      | 0.88      | 1.5 or more                |
-| largest fine step             | 0.113%    | 0.116%    | 0.110%    | 0.08% of C0 or less        |
-| reset error after 12.5 ns at the largest C0 | 0.016% | 0.045% | 0.010% | 0.01% for 1.4 pF   |
+| fine span over the MSB step   | 0.90      | 0.94      | 0.87      | 1.5 or more                |
+| largest fine step             | 0.109%    | 0.112%    | 0.105%    | 0.08% of C0 or less        |
+| reset error after 12.5 ns at the largest C0 | 0.044% | 0.085% | 0.032% | 0.01% for 1.4 pF   |
+| reset error after 25 ns at the largest C0   | 0.007% | 0.014% | 0.005% |                    |
 
-The range meets the plan at tt and covers R0 C0 from 0.75 to 1.28 of nominal at both corners, with at least 10%
-to spare at the low end and 4.8% at the high end (fast corner). The fine bank neither bridges the coarse step
-from 31 to 32 nor keeps its step below 0.08%, and both come from the bottom plate parasitics, as section 6 states.
-The reset error is above 0.01% at tt and slow, where the largest C0 is 1.44 pF and 1.68 pF.
+The range holds the trim that both corners need. At the nominal code the front end balances at 7.956 MHz at slow
+and 12.465 MHz at fast (frontend_phases at the same corners), so 10 MHz needs 0.796 and 1.247 of the nominal C0,
+against 0.680 and 1.386 that the codes reach. C0 at code 0/0 is 1 fF above the plan at tt. The capacitance on VC counts the
+body of the idle R0 leg, which follows VC at 1 MHz, so it grew with the legs of 6 and 24 units. The fine bank
+neither bridges the coarse step from 31 to 32 nor keeps its step below 0.08%, and both come from the bottom plate
+parasitics, as section 6 states. The reset error after 12.5 ns is above 0.01% at every corner, because the 24 units
+of the 2.5 MHz leg follow VC through their own resistance; after 25 ns, one VCO period at 10 MHz, it is at most
+0.014%.
 
 ## 5. Verification
 
@@ -99,7 +104,7 @@ DRC takes about 5 s, LVS about 2 s, the extraction about 2 s and the fault about
 |---------|------------------------------------------------------------|
 | drc     | no violation (KLayout deck and Magic full rules)           |
 | lvs     | matches circuits/fll_frontend.spice                        |
-| pex     | passes, 1064 fF of wiring                                  |
+| pex     | passes, 1133 fF of wiring                                  |
 | faults  | c0_column_bit caught by lvs                                |
 
 The planted fault c0_column_bit joins one coarse column to bit 4 in place of bit 5, so both bits are drawn with
@@ -112,10 +117,10 @@ The following items are not met by this layout.
 
 | item                          | state                                                                  |
 |-------------------------------|------------------------------------------------------------------------|
-| capacitance on TAP_10M        | 13.9 fF extracted against a 10 fF budget that also holds the junctions |
-| fine span over the MSB step   | 0.91 at tt, against 1.5                                                |
-| largest fine step             | 0.113% of C0 at tt, against 0.08%                                      |
-| reset error at the largest C0 | 0.016% at tt after 12.5 ns, against 0.01%                              |
+| capacitance on TAP_10M        | 13.8 fF extracted against a 10 fF budget that also holds the junctions |
+| fine span over the MSB step   | 0.90 at tt, against 1.5                                                |
+| largest fine step             | 0.109% of C0 at tt, against 0.08%                                      |
+| reset error at the largest C0 | 0.044% at tt after 12.5 ns, against 0.01%                              |
 
 The two fine-bank items share one cause. An off bit adds its bottom plate parasitic in series with its units, and
 the small bits carry 8 fF to 11 fF each, almost as much as their own units. A scratch copy of the frontend_trim

@@ -35,9 +35,21 @@ The tap was chosen again on the extracted front end, with the loop's extra drift
 
 Joint 51 with 7.86 um units is the best tap found, at 0.16% with the loop, where the -40 C side at tt and fast and the slow corner at 125 C come out equal. Its nominal code balances at 100.5 ns at tt. The move rescales XMREP to W = 1.81 (Ron_rep/R2 = 1.26 Ron/R0 at x = 0.62) and XCVR_UP to 28.14 um (1.61 pF, R2/R1 of XCVR_DN), and VR sits at 0.616 of VDD. A copy of the layout with these changes measures 228.7 um by 137.7 um with 1133 fF of wiring, and `signoff run signoff/fll_frontend.toml --only drc,lvs,pex,faults` passes on it.
 
-The change is not in the design yet, so the committed front end keeps joint 67. It moves VR from 0.50 to 0.62 of
-VDD, which leaves the native sample switches XMVRS and XMSMP less overdrive at the slow corner, raises the OTA's
-input common mode to about 1.0 V at 1.62 V, and lowers K_FE from 0.62 V to about 0.54 V and L with it. None of
-these was simulated, nor the 2.5 MHz leg, and the loop's extra drift comes from an earlier loop. The change goes in
-together with those checks and a whole-loop accuracy run at every corner.
+The change is in the design. Joint 51 moves VR from 0.50 to 0.62 of VDD, which leaves the native sample switches
+less overdrive, raises the OTA's input common mode to about 1.0 V at 1.62 V, and lowers K_FE from 0.62 V to
+0.54 V. Its checks, on the extracted front end at tt, slow and fast (`make findings`, with the integrator
+testbenches' inputs moved to 0.616 VDD), are in the design review's second table of block figures: the sampling
+share of VIN is 0.78 to 0.81, L is 0.155 to 0.230 on both ranges, and the OTA's gain A falls to 36.5 to 41.0 dB,
+0.1 dB short of its 40 dB budget at 125 C, which costs under 0.001% of period through VCTRL - Vbal. The 2.5 MHz leg
+balances at 2.500 MHz at tt at the nominal code.
 
+Two testbenches failed on the new front end and were mended. The typ testbench, a plain deck that starts the loop
+at a fixed VCTRL, read its 10 MHz run as not settled, because the loop at the lower L took 36 of its 64 periods; it
+now runs 80. The leakage testbench read 12 nA into VC at tt, which was the idle 24-unit leg still following VC
+60 ns after the probe stopped; it now holds VC at the balance point and reads after 250 ns (0.014 nA at tt).
+
+The whole loop with the TC restored, trimmed at 27 C, reads -0.24%, -0.02% and +0.11% at -40 C, 27 C and 125 C at
+tt (`signoff sim signoff/clip_fll.toml accuracy_10m --corner tt` before the commit that moved the tap), against
+-0.41%, +0.11% and +0.70% at joint 67. The same testbench estimates what the part would read with the kit's flat
+res_xhigh_po from the front end's balance with either device: -2.21% and +4.64% of period at -40 C and 125 C in
+place of +0.04% and +0.20%, so +2.05% and -4.14% of frequency.
