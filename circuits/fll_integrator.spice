@@ -19,26 +19,26 @@ XMTD   TAIL_GATE  RANGE      VSS        VSS  sky130_fd_pr__nfet_01v8      W=0.42
 * Slice 1, always on
 XMT1A  TAIL_1     IBIAS      VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ two units, I_tail/4 per slice
 XMT1B  TAIL_1     IBIAS      VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1   MIRROR     VINP       TAIL_1     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ lvt for ss headroom, W/L sets tail/gm
-XMN1   VCTRL      VINN       TAIL_1     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1   MIRROR     VINP       TAIL_1     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ svt, so VCTRL near 0.42 V at ss stays clear of the inputs at 0.62 VDD; W/L sets tail/gm
+XMN1   VCTRL      VINN       TAIL_1     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Slice 2
 XMT2A  TAIL_2     TAIL_GATE  VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2B  TAIL_2     TAIL_GATE  VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2   MIRROR     VINP       TAIL_2     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2   VCTRL      VINN       TAIL_2     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2   MIRROR     VINP       TAIL_2     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2   VCTRL      VINN       TAIL_2     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Slice 3
 XMT3A  TAIL_3     TAIL_GATE  VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3B  TAIL_3     TAIL_GATE  VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3   MIRROR     VINP       TAIL_3     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN3   VCTRL      VINN       TAIL_3     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3   MIRROR     VINP       TAIL_3     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3   VCTRL      VINN       TAIL_3     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Slice 4
 XMT4A  TAIL_4     TAIL_GATE  VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4B  TAIL_4     TAIL_GATE  VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP4   MIRROR     VINP       TAIL_4     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN4   VCTRL      VINN       TAIL_4     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4   MIRROR     VINP       TAIL_4     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN4   VCTRL      VINN       TAIL_4     VSS  sky130_fd_pr__nfet_01v8      W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Replica mirror load

@@ -14,10 +14,13 @@ from clipfll import design, frontend, loop, meter, raw, trim, vco
 SUPPLY_POINTS = (1.62, 1.8, 1.98)
 ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 
-# A third trim run costs more CPU than CI has, so these testbenches stop after
-# two. The residue of the trim (0.15% at the slow corner in accuracy_10m, 0.55%
-# at the fast corner in supply) is part of an accuracy reading.
+# A third trim run on every chain costs more CPU than CI has, so these testbenches stop after
+# two where the second lands within PART_TRIM_WITHIN, and run the third only
+# where it does not (the slow corner, where the first code from the front end
+# lands about 4% off and the second crosses the irregular steps of the low
+# coarse codes). The residue of the trim is part of an accuracy reading.
 PART_TRIM_RUNS = 2
+PART_TRIM_WITHIN = 2.5e-3
 
 # Runs beyond CI's time
 # The five mismatch samples of the accuracy testbench cost about 13,000 s of
@@ -101,7 +104,9 @@ def accuracy(args, header, netlist, workdir):
     target = design.TARGET_HZ[args.range_name]
     best, steps, trimmed, starter = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
                                                              netlist, restore_tc=True,
-                                                             runs=PART_TRIM_RUNS)
+                                                             runs=trim.MAX_RUNS,
+                                                             short_runs=PART_TRIM_RUNS,
+                                                             short_within=PART_TRIM_WITHIN)
 
     def measure(temp):
         if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
@@ -155,7 +160,9 @@ def flat_tc_estimate(range_name, vdd, errors, header, netlist, workdir):
 def supply(args, header, netlist, workdir):
     _, temp = corner()
     best, steps, trimmed, starter = trim.trim_on_transistors("10M", workdir / "trim", header, netlist,
-                                                             runs=PART_TRIM_RUNS)
+                                                             runs=trim.MAX_RUNS,
+                                                             short_runs=PART_TRIM_RUNS,
+                                                             short_within=PART_TRIM_WITHIN)
 
     def measure(vdd):
         if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:

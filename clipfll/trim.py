@@ -76,8 +76,13 @@ def predict(steps, target_hz):
     return c_last + (1 / target_hz - 1 / last.frequency_hz) / slope
 
 
-def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE), runs=MAX_RUNS):
-    """Search the C0 code in at most runs calls of measure(coarse, fine) -> Hz."""
+def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE), runs=MAX_RUNS,
+           short_runs=None, short_within=None):
+    """Search the C0 code in at most runs calls of measure(coarse, fine) -> Hz.
+
+    With short_runs, the search also stops after that many runs once a step
+    lies within short_within of the target (a share, not %).
+    """
     if runs < 1:
         raise TrimError("the search needs at least one run")
     steps = []
@@ -88,6 +93,9 @@ def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE
             raise TrimError(f"code {code} gave no frequency")
         steps.append(Step(code[0], code[1], frequency))
         if abs(frequency / target_hz - 1) < GOOD_ENOUGH:
+            break
+        if short_runs and len(steps) >= short_runs and \
+                min(abs(step.frequency_hz / target_hz - 1) for step in steps) < short_within:
             break
         code = code_for(predict(steps, target_hz), coarse=steps[-1].coarse)
         if any((step.coarse, step.fine) == code for step in steps):
@@ -110,7 +118,7 @@ def first_code(range_name, workdir, header, netlist, restore_tc=False):
 
 
 def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, starter=None,
-                        runs=MAX_RUNS):
+                        runs=MAX_RUNS, short_runs=None, short_within=None):
     """The trim at 27 C and 1.8 V; returns the best step, all steps, its loop result and the starter."""
     target = design.TARGET_HZ[range_name]
     starter = starter or loop.Starter(header, netlist, Path(workdir), range_name, restore_tc)
@@ -134,7 +142,8 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
         return result.frequency_hz
 
     first = first_code(range_name, workdir, header, netlist, restore_tc)
-    best, steps = search(measure, target, first=first, runs=runs)
+    best, steps = search(measure, target, first=first, runs=runs, short_runs=short_runs,
+                         short_within=short_within)
     return best, steps, results[(best.coarse, best.fine)], starter
 
 

@@ -372,7 +372,8 @@ temperature.
 The TC tap moved to joint 51 afterwards (S3), which raises VR, VIN and VRS from 0.50 to 0.62 of VDD and R0 by 47%.
 The findings testbenches were run again at the three corners on that front end, from its extracted layout, with
 the integrator testbenches' inputs at 0.616 VDD (``signoff sim signoff/clip_fll.toml BENCH --corner CORNER`` for
-each testbench of ``make findings``, before the commit that moved the tap). The table gives the figures that moved.
+each testbench of ``make findings``, before the commit that moved the tap, and the integrator testbenches again
+with the svt input pair before the commit that brought it). The table gives the figures that moved.
 
 .. list-table::
    :header-rows: 1
@@ -387,21 +388,21 @@ each testbench of ``make findings``, before the commit that moved the tap). The 
    * - Loop gain L per cycle
      - integrator_gain
      - 0.15 to 0.3
-     - 0.218, 0.221
-     - 0.155, 0.157
-     - 0.225, 0.230
+     - 0.187, 0.190
+     - 0.152, 0.154
+     - 0.223, 0.228
    * - OTA gain A
      - integrator_gain
      - at least 40 dB at 125 C
-     - 41.0, 40.6 dB
-     - 38.8, 36.5 dB
-     - 39.9, 39.8 dB (not met)
+     - 44.9, 44.9 dB
+     - 45.2, 45.1 dB
+     - 42.4, 42.4 dB
    * - VCTRL - Vbal with the replica current
      - integrator_balance
      - at most 30 mV
-     - 0.11, 0.10 mV
-     - 0.22, 0.22 mV
-     - 0.51, 0.04 mV
+     - 0.09, 0.08 mV
+     - 0.20, 0.18 mV
+     - 0.58, 0.21 mV
    * - Sampling share alpha of VIN
      - frontend_phases
      - 0.8 (plan)
@@ -439,11 +440,11 @@ each testbench of ``make findings``, before the commit that moved the tap). The 
      - 0.085%, 0.014%
      - 0.032%, 0.005%
 
-The OTA's input pair now sits about 0.2 V higher against its output, so A falls by 1 to 6 dB and misses its
-budget at 125 C by 0.1 dB. The error it brings is (VCTRL - Vbal)/A at the input, 5 uV at the fast corner, which is
-under 0.001% of period through K_FE. L falls with K_FE (VR ln(VDD/VR), 0.54 V in place of 0.62 V) and stays inside its
-range. The reset error of the largest C0 after 12.5 ns grew, because the 24 units of the 2.5 MHz leg follow VC
-through their own resistance. The reset phase lasts one VCO period (25 ns at 10 MHz), after which the error is at
-most 0.014%, and the nominal C0 at the balance point reads 0.006% to 0.010% (frontend_phases). The leakage
-testbench now holds VC at the balance point and reads the current after 250 ns, because the same idle leg took
-more than 60 ns to settle and read as 12 nA of leakage at tt.
+With the inputs 0.2 V higher, the lvt input pair left saturation where the loop locks at slow, -40 C (VCTRL at 0.42
+V), and the 2.5 MHz loop read -2.8% there; A at Vbal had only fallen to 36.5 to 41.0 dB (design note "Integrator:
+the lvt input pair fails at VR = 0.62 VDD"). The pair is now svt, which the table gives. L falls with K_FE (VR
+ln(VDD/VR), 0.54 V in place of 0.62 V) and stays inside its range. The reset error of the largest C0 after 12.5 ns
+grew, because the 24 units of the 2.5 MHz leg follow VC through their own resistance. The reset phase lasts one VCO
+period (25 ns at 10 MHz), after which the error is at most 0.014%, and the nominal C0 at the balance point reads
+0.006% to 0.010% (frontend_phases). The leakage testbench now holds VC at the balance point and reads the current
+after 250 ns, because the same idle leg took more than 60 ns to settle and read as 12 nA of leakage at tt.

@@ -50,6 +50,15 @@ def test_search_stops_when_close():
     assert len(calls) == 1
 
 
+@pytest.mark.parametrize("second, runs", [(10.02e6, 2), (10.04e6, 3)])
+def test_short_search_takes_a_third_run_only_when_the_second_is_far(second, runs):
+    frequencies = iter([10.4e6, second, 10.001e6])
+    calls = []
+    trim.search(lambda coarse, fine: calls.append(1) or next(frequencies), 10e6, runs=3,
+                short_runs=2, short_within=2.5e-3)
+    assert len(calls) == runs
+
+
 def test_search_keeps_the_coarse_code_within_fine_reach():
     calls = []
 

@@ -39,9 +39,10 @@ The change is in the design. Joint 51 moves VR from 0.50 to 0.62 of VDD, which l
 less overdrive, raises the OTA's input common mode to about 1.0 V at 1.62 V, and lowers K_FE from 0.62 V to
 0.54 V. Its checks, on the extracted front end at tt, slow and fast (`make findings`, with the integrator
 testbenches' inputs moved to 0.616 VDD), are in the design review's second table of block figures: the sampling
-share of VIN is 0.78 to 0.81, L is 0.155 to 0.230 on both ranges, and the OTA's gain A falls to 36.5 to 41.0 dB,
-0.1 dB short of its 40 dB budget at 125 C, which costs under 0.001% of period through VCTRL - Vbal. The 2.5 MHz leg
-balances at 2.500 MHz at tt at the nominal code.
+share of VIN is 0.78 to 0.81 and the 2.5 MHz leg balances at 2.500 MHz at tt at the nominal code. The OTA's lvt
+input pair did not hold the higher inputs where the loop locks at slow and -40 C, and the 2.5 MHz loop read -2.8%
+there; the pair is now svt (design note "Integrator: the lvt input pair fails at VR = 0.62 VDD"), with A of 42.4
+to 45.2 dB and L of 0.152 to 0.228 on both ranges.
 
 Two testbenches failed on the new front end and were mended. The typ testbench, a plain deck that starts the loop
 at a fixed VCTRL, read its 10 MHz run as not settled, because the loop at the lower L took 36 of its 64 periods; it
