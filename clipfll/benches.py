@@ -14,11 +14,12 @@ from clipfll import design, frontend, loop, meter, raw, trim, vco
 SUPPLY_POINTS = (1.62, 1.8, 1.98)
 ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 
-# A third trim run on every chain costs more CPU than CI has, so these testbenches stop after
-# two where the second lands within PART_TRIM_WITHIN, and run the third only
-# where it does not (the slow corner, where the first code from the front end
-# lands about 4% off and the second crosses the irregular steps of the low
-# coarse codes). The residue of the trim is part of an accuracy reading.
+# A third trim run on every chain costs more CPU than CI has, so the accuracy
+# testbenches stop after two where the second lands within PART_TRIM_WITHIN,
+# and run the third only where it does not (the slow corner, where the first
+# code from the front end lands about 4% off and the second crosses the
+# irregular steps of the low coarse codes). The supply testbench stops after
+# two. The residue of the trim is part of an accuracy reading.
 PART_TRIM_RUNS = 2
 PART_TRIM_WITHIN = 2.5e-3
 
@@ -159,10 +160,10 @@ def flat_tc_estimate(range_name, vdd, errors, header, netlist, workdir):
 
 def supply(args, header, netlist, workdir):
     _, temp = corner()
+    # The slope across the supply carries little of the trim's residue, so the
+    # supply testbench keeps two trim runs at every corner.
     best, steps, trimmed, starter = trim.trim_on_transistors("10M", workdir / "trim", header, netlist,
-                                                             runs=trim.MAX_RUNS,
-                                                             short_runs=PART_TRIM_RUNS,
-                                                             short_within=PART_TRIM_WITHIN)
+                                                             runs=PART_TRIM_RUNS)
 
     def measure(vdd):
         if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:

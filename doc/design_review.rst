@@ -150,9 +150,10 @@ and its measured CPU time.
      - A sweep on the extracted front end with the TC restored, over the three corners, finds joint 51 with
        R0 legs of 6 and 24 units of 7.86 um best, at 0.16% with the rest of the loop, and the tap is there now.
        VR moves to 0.62 of VDD; the sample switches, the OTA and L were checked again at every corner (second
-       table of section 2). The trimmed loop reads -0.24% at -40 C and +0.11% at 125 C at tt. The accuracy
-       testbench prints the front end's drift with the flat TC beside the restored one, and an estimate of
-       the loop's error with the flat device.
+       table of section 2), and the OTA's input pair is now svt. The trimmed loop reads -0.21% at -40 C and
+       +0.02% at 125 C at tt, and 0.27% at worst at slow (.ci/run of commit 1631f2d). The accuracy testbench
+       prints the front end's drift with the flat TC beside the restored one, and an estimate of the loop's
+       error with the flat device.
      - accuracy_10m and accuracy_2m5 at every corner, frontend_drift_10m
    * - S4
      - VIN holds each sample through the next cycle, so a correction acts partly before and partly after the

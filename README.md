@@ -37,44 +37,53 @@ as the cells' transistors. Both outputs are build files and are not committed.
 
 ## 2. Results
 
-The table below gives every row at the three sign-off corners. The figures come from one `.ci/run` of commit
-7d363d2 on a clean clone with an empty HOME (69 minutes), which ran the loop rows with the front end from its
-extracted layout (labelled extracted core) and the other blocks from their schematics, on transistors in ngspice 45.
-The front-end row comes from `signoff run signoff/fll_frontend.toml` in the same run (SIGNOFF PASS), on the
-extracted netlist.
+The table below gives every row at the three sign-off corners. Unless marked otherwise, the figures come from one
+`.ci/run` of commit 1631f2d on a clean clone with an empty HOME (88 minutes, with one 2.5 MHz accuracy chain
+running beside it outside CI), which ran the loop rows with the front end from its extracted layout (labelled
+extracted core) and the other blocks from their schematics, on transistors in ngspice 45. The front-end row comes
+from `signoff run signoff/fll_frontend.toml` in the same run (SIGNOFF PASS), on the extracted netlist. Rows marked
+(a) come from `CLIPFLL_FULL=1 signoff sim signoff/clip_fll.toml accuracy_2m5 ...` outside CI, and (b) marks the
+figures that wait for `signoff sim signoff/clip_fll.toml supply --corner slow` and `CLIPFLL_FULL=1 signoff sim
+signoff/clip_fll.toml accuracy_10m --corner tt --samples 5`, as the text below says.
 
 | row                  | limit               | tt                    | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
 |----------------------|---------------------|-----------------------|--------------------------|--------------------------|
-| typ_10m              | 9.5 to 10.5 MHz     | 10.138 MHz            |                          |                          |
-| typ_2m5              | 2.375 to 2.625 MHz  | 2.527 MHz             |                          |                          |
-| supply_current       | at most 90 uA       | 50.9 uA               |                          |                          |
-| trim_10m             | at most 0.1%        | 0.031%                |                          |                          |
-| lock_range           | 7.0 to 14.5 MHz     | 10.138 MHz            | 8.068 MHz                | 12.828 MHz               |
-| lock_time            | at most 15 us       | 3.69 us               | 3.69 us                  | 3.67 us                  |
-| accuracy_10m         | at most 1.0%        | 0.696% (-0.41%, +0.11%, +0.70%) | 0.693% (-0.61%, -0.07%, +0.69%) | 0.373% (-0.36%, +0.06%, +0.37%) |
-| accuracy_10m_stretch | at most 0.5%        | 0.696% (not met)      | 0.693% (not met)         | 0.373%                   |
-| accuracy_2m5         | at most 1.2%        | not run in CI         | not run in CI            | not run in CI            |
-| accuracy_10m_mismatch | at most 1.0%       | 0.973% (five samples, outside CI) |                |                          |
-| supply_sensitivity   | at most 0.4 %/V     | 0.660 %/V (not met)   | 1.261 %/V (not met)      | 0.389 %/V                |
-| supply_ripple        | at most 0.3%        | 0.165%                | 0.052%                   | 0.068%                   |
-| loop_stability_10m   | overshoot at most 20% | 1.50% (L 0.24)      | 3.34% (L 0.21)           | 4.30% (L 0.19)           |
-| loop_stability_2m5   | overshoot at most 20% | 0.89% (L 0.21)      | 2.07% (L 0.28)           | 1.06% (L 0.21)           |
-| frontend_drift_10m   | at most 1.0%        | 0.383%                | 0.553%                   | 0.360%                   |
+| typ_10m              | 9.5 to 10.5 MHz     | 9.952 MHz             |                          |                          |
+| typ_2m5              | 2.375 to 2.625 MHz  | 2.503 MHz             |                          |                          |
+| supply_current       | at most 90 uA       | 48.2 uA               |                          |                          |
+| trim_10m             | at most 0.1%        | 0.026%                |                          |                          |
+| lock_range           | 7.0 to 14.5 MHz     | 9.952 MHz             | 7.937 MHz                | 12.591 MHz               |
+| lock_time            | at most 15 us       | 4.19 us               | 4.00 us                  | 4.35 us                  |
+| accuracy_10m         | at most 1.0%        | 0.213% (-0.21%, -0.04%, +0.02%) | 0.265% (-0.27%, -0.09%, +0.21%) | 0.152% (+0.05%, +0.14%, -0.15%) |
+| accuracy_10m, flat TC estimate | none       | 4.22%                 | 4.20%                    | 4.20%                    |
+| accuracy_10m_stretch | at most 0.5%        | 0.213%                | 0.265%                   | 0.152%                   |
+| accuracy_2m5 (a)     | at most 1.2%        | 0.130% (-0.03%, +0.01%, -0.13%) | 0.311% (-0.24%, -0.31%, -0.04%) | 0.168% (+0.08%, +0.09%, -0.17%) |
+| accuracy_10m_mismatch (b) | at most 1.0%   | no figure at joint 51 |                          |                          |
+| supply_sensitivity   | at most 0.4 %/V     | 0.626 %/V (not met)   | no figure (b)            | 0.442 %/V (not met)      |
+| supply_ripple        | at most 0.3%        | 0.013%                | 0.272%                   | 0.058%                   |
+| loop_stability_10m   | overshoot at most 20% | 2.22% (L 0.18)      | 1.34% (L 0.20)           | 4.37% (L 0.15)           |
+| loop_stability_2m5   | overshoot at most 20% | 1.08% (L 0.22)      | 1.07% (L 0.20)           | 2.86% (L 0.16)           |
+| frontend_drift_10m   | at most 1.0%        | 0.204%                | 0.078%                   | 0.376%                   |
 
-The accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and 1.8 V.
-The mismatch row comes from `CLIPFLL_FULL=1 signoff sim signoff/clip_fll.toml accuracy_10m --corner tt --samples 5`
-at commit fe92fc7, whose code and circuits are those of 7d363d2 (29 minutes and 11,700 s of CPU on eight cores, with
-the nominal part). Its samples read 0.576%, 0.542%, 0.757%, 0.973% and 0.538%. The worst, sample 4, reads -0.97%,
--0.41% and +0.14%, so most of it is the residue of its two-run trim at 27 C. The accuracy and supply testbenches
-stop their trim after two loop runs, so their 27 C reading carries the trim's residue (0.56% at fast in the supply
-testbench). The supply row is not met at tt and slow. The front end alone gives 0.35 to 0.42 %/V in the lower half
-of the supply range at every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow
-(design note "Loop: where the supply sensitivity comes from"). Every row that is not met, and every part not built,
-is listed with its reason in signoff/pending.
+Every figure is on the extracted core except frontend_drift_10m, which is the extracted front end alone. The
+accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and 1.8 V.
+The flat TC estimate is what the same trimmed part would read with the kit's res_xhigh_po, which ngspice runs flat
+in temperature (section 3); it is carried over from the front end's balance and is no loop run. The accuracy
+testbenches stop their trim after two loop runs where the second lands within 0.25%, and take a third where it
+does not (at slow, design note "Trim: two runs left 0.6% to 0.8% at the slow corner"), so their 27 C reading
+carries the trim's residue.
 
-The front end alone drifts by +0.38% at -40 C and -0.37% at 125 C at tt (frontend_drift_10m, TC restored). With the
-kit's flat res_xhigh_po the same front end reads -2.24% and +4.71% (section 3). The rows model_agreement,
-logic_bench, logic_reset and the flow rows have no testbench yet, and the stretch row period_jitter no estimate.
+The 2.5 MHz rows (a) ran with the circuits of commit 1631f2d: tt and fast in one run of all three corners before
+that commit's trim change, whose trims landed within 0.25% in two runs and so take the same path now; slow in a
+run of the commit itself, beside the CI run. The supply testbench at slow did not finish within its time in the CI run
+(section 7), and the mismatch samples have not been run since the tap moved to joint 51; at joint 67 (commit
+fe92fc7) they read 0.576% to 0.973%. Both runs (b) are to be made on the current design.
+
+The supply row is not met. The front end alone gives 0.35 to 0.42 %/V in the lower half of the supply range at
+every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow (design note "Loop:
+where the supply sensitivity comes from"). Every row that is not met, and every part not built, is listed with its
+reason in signoff/pending. The rows model_agreement, logic_bench, logic_reset and the flow rows have no testbench
+yet, and the stretch row period_jitter no estimate.
 
 ## 3. Temperature behaviour of res_xhigh_po in ngspice
 
@@ -94,8 +103,8 @@ The front end alone shows what the restored TC does. At tt its balance period at
 at -40 C and +0.20% at 125 C against 27 C with the TC restored, and by -2.21% and +4.64% with the kit's flat
 device. The accuracy testbenches print both, from the balance search of the frontend_drift testbench at the run's
 corner, and carry the loop's measured error over by their ratio as an estimate of what the same part would read
-with the flat device (flat_tc_estimated_err_pct, 4.14% at tt in place of 0.24%). No whole-loop run is made with the
-flat device.
+with the flat device (flat_tc_estimated_err_pct, 4.22% at tt in place of 0.21%). These figures are from accuracy_10m
+in the `.ci/run` of commit 1631f2d. No whole-loop run is made with the flat device.
 
 ## 4. Sign-off
 
@@ -173,21 +182,23 @@ Each ngspice run uses one thread, and signoff runs eight testbench jobs at once 
 Near lock a 10 MHz loop period costs about 5.3 s of CPU with the extracted front end (1.5 us decks at tt with
 `rusage all`, 9,595 timepoints and 37,953 Newton iterations), against about 4.8 s for the netlist of commit 4c9b1f4
 in the same decks. The extracted front end costs about 10% more per iteration, and the TC-restored res_xhigh_po
-copy of the temperature testbenches about 24% more. The wall times below are from the `.ci/run` of commit 7d363d2,
-in which up to ten ngspice runs shared the eight cores.
+copy of the temperature testbenches about 24% more. The wall times below are from the `.ci/run` of commit 1631f2d,
+in which up to ten ngspice runs of CI and two or three of a 2.5 MHz accuracy chain outside CI shared the eight cores.
 
 | testbench     | runs at each corner                                  | wall time of one job     |
 |---------------|------------------------------------------------------|--------------------------|
-| typ           | one deck, both ranges                                | about 18 min             |
-| lock          | one 11 us deck                                       | 14 min to 17 min         |
-| trim          | front-end balance, three loop runs                   | about 34 min             |
-| accuracy_10m  | front-end balance, two trim runs, two temperature runs side by side | 38 min to 42 min |
+| typ           | one deck, both ranges                                | about 21 min             |
+| lock          | one 11 us deck                                       | 15 min to 18 min         |
+| trim          | front-end balance, three loop runs                   | about 17 min             |
+| accuracy_10m  | front-end balance, two trim runs (three at slow), two or three temperature runs side by side, six front-end balances for the flat-TC estimate | 46 min to 48 min, 76 min at slow |
 | accuracy_2m5  | the same on the 2.5 MHz range                        | not run in CI            |
-| supply        | two trim runs, two supply runs side by side          | 45 min to 48 min         |
-| ripple        | three runs side by side                              | 17 min to 25 min         |
-| stability     | both ranges side by side                             | 23 min to 27 min         |
-| frontend_drift | three balances side by side                         | about 2 min              |
+| supply        | two trim runs, two supply runs side by side          | 57 min to 58 min         |
+| ripple        | three runs side by side                              | 19 min to 29 min         |
+| stability     | both ranges side by side                             | 31 min to 37 min         |
+| frontend_drift | three balances side by side                         | about 1 min              |
 
-The whole `.ci/run` of that commit took 69 minutes, within the 80 minutes that CI allows this work. The 2.5 MHz
-accuracy runs and the five mismatch samples run only under `make corners`. CI aims at 30 minutes, and the loop rows
-cannot meet that on transistors, so the aim stays in signoff/pending with the measured time.
+The whole `.ci/run` of that commit took 88 minutes, over the 80 minutes that CI allows this work, and its supply
+testbench at slow did not finish within its 60 minutes, because it took a third trim run. The supply testbench
+now keeps two trim runs at every corner and has 90 minutes; no whole `.ci/run` was made after that change. The
+2.5 MHz accuracy runs and the five mismatch samples run only under `make corners`. CI aims at 30 minutes, and the
+loop rows cannot meet that on transistors, so the aim stays in signoff/pending with the measured time.

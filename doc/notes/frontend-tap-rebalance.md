@@ -49,8 +49,9 @@ at a fixed VCTRL, read its 10 MHz run as not settled, because the loop at the lo
 now runs 80. The leakage testbench read 12 nA into VC at tt, which was the idle 24-unit leg still following VC
 60 ns after the probe stopped; it now holds VC at the balance point and reads after 250 ns (0.014 nA at tt).
 
-The whole loop with the TC restored, trimmed at 27 C, reads -0.24%, -0.02% and +0.11% at -40 C, 27 C and 125 C at
-tt (`signoff sim signoff/clip_fll.toml accuracy_10m --corner tt` before the commit that moved the tap), against
--0.41%, +0.11% and +0.70% at joint 67. The same testbench estimates what the part would read with the kit's flat
-res_xhigh_po from the front end's balance with either device: -2.21% and +4.64% of period at -40 C and 125 C in
-place of +0.04% and +0.20%, so +2.05% and -4.14% of frequency.
+The whole loop with the TC restored, trimmed at 27 C, reads -0.21%, -0.04% and +0.02% at -40 C, 27 C and 125 C at
+tt, -0.27%, -0.09% and +0.21% at slow and +0.05%, +0.14% and -0.15% at fast (accuracy_10m in the `.ci/run` of
+commit 1631f2d, with the svt input pair), against 0.70%, 0.69% and 0.37% worst at joint 67. The stretch row of
+0.5% is met at every corner. The same testbench estimates what the part would read with the kit's flat
+res_xhigh_po from the front end's balance with either device: at tt -2.21% and +4.64% of period at -40 C and
+125 C in place of +0.04% and +0.20%, so 4.22% of frequency at worst.
