@@ -43,8 +43,8 @@ running beside it outside CI), which ran the loop rows with the front end from i
 extracted core) and the other blocks from their schematics, on transistors in ngspice 45. The front-end row comes
 from `signoff run signoff/fll_frontend.toml` in the same run (SIGNOFF PASS), on the extracted netlist. Rows marked
 (a) come from `CLIPFLL_FULL=1 signoff sim signoff/clip_fll.toml accuracy_2m5 ...` outside CI, and (b) marks the
-figures that wait for `signoff sim signoff/clip_fll.toml supply --corner slow` and `CLIPFLL_FULL=1 signoff sim
-signoff/clip_fll.toml accuracy_10m --corner tt --samples 5`, as the text below says.
+runs of `signoff sim signoff/clip_fll.toml supply --corner slow` and `CLIPFLL_FULL=1 signoff sim
+signoff/clip_fll.toml accuracy_10m --corner tt --samples 5` outside CI, as the text below says.
 
 | row                  | limit               | tt                    | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
 |----------------------|---------------------|-----------------------|--------------------------|--------------------------|
@@ -58,7 +58,7 @@ signoff/clip_fll.toml accuracy_10m --corner tt --samples 5`, as the text below s
 | accuracy_10m, flat TC estimate | none       | 4.22%                 | 4.20%                    | 4.20%                    |
 | accuracy_10m_stretch | at most 0.5%        | 0.213%                | 0.265%                   | 0.152%                   |
 | accuracy_2m5 (a)     | at most 1.2%        | 0.130% (-0.03%, +0.01%, -0.13%) | 0.311% (-0.24%, -0.31%, -0.04%) | 0.168% (+0.08%, +0.09%, -0.17%) |
-| accuracy_10m_mismatch (b) | at most 1.0%   | no figure at joint 51 |                          |                          |
+| accuracy_10m_mismatch (b) | at most 1.0%   | 0.213% (five samples) |                          |                          |
 | supply_sensitivity   | at most 0.4 %/V     | 0.626 %/V (not met)   | no figure (b)            | 0.442 %/V (not met)      |
 | supply_ripple        | at most 0.3%        | 0.013%                | 0.272%                   | 0.058%                   |
 | loop_stability_10m   | overshoot at most 20% | 2.22% (L 0.18)      | 1.34% (L 0.20)           | 4.37% (L 0.15)           |
@@ -74,10 +74,12 @@ does not (at slow, design note "Trim: two runs left 0.6% to 0.8% at the slow cor
 carries the trim's residue.
 
 The 2.5 MHz rows (a) ran with the circuits of commit 1631f2d: tt and fast in one run of all three corners before
-that commit's trim change, whose trims landed within 0.25% in two runs and so take the same path now; slow in a
-run of the commit itself, beside the CI run. The supply testbench at slow did not finish within its time in the CI run
-(section 7), and the mismatch samples have not been run since the tap moved to joint 51; at joint 67 (commit
-fe92fc7) they read 0.576% to 0.973%. Both runs (b) are to be made on the current design.
+that commit's trim change, whose trims landed within 0.25% in two runs and so take the same path now; slow in a run
+of the commit itself, beside the CI run. The supply testbench at slow did not finish within its time in the CI run
+(section 7); a run of commit 163fba6, which keeps two trim runs, was started beside the mismatch samples and stopped
+for time in its supply runs, before it gave a figure, so the row has no figure at slow at joint 51. The mismatch samples
+ran at commit 163fba6 (59 minutes, 43 of them beside that supply run): they read 0.213%, 0.175%, 0.157%, 0.154% and
+0.171%, and the nominal part beside them 0.213% as in CI.
 
 The supply row is not met. The front end alone gives 0.35 to 0.42 %/V in the lower half of the supply range at
 every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow (design note "Loop:
