@@ -18,7 +18,8 @@ MAX_RUNS = 3
 GOOD_ENOUGH = 6e-4
 
 # Start error of a run, in ln f: the first from the front end's prediction,
-# which lands up to 2.5% off on the 2.5 MHz range at the slow corner, later
+# which lands up to 4% off on both ranges at the slow corner (a run that
+# ends before it settles is continued once from its final state), later
 # ones a share of the predicted code step on top of the usual start error
 FIRST_RUN_STEP = 0.03
 PREDICTION_SHARE = 0.1
