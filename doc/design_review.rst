@@ -373,8 +373,8 @@ temperature.
 The TC tap moved to joint 51 afterwards (S3), which raises VR, VIN and VRS from 0.50 to 0.62 of VDD and R0 by 47%.
 The findings testbenches were run again at the three corners on that front end, from its extracted layout, with
 the integrator testbenches' inputs at 0.616 VDD (``signoff sim signoff/clip_fll.toml BENCH --corner CORNER`` for
-each testbench of ``make findings``, before the commit that moved the tap, and the integrator testbenches again
-with the svt input pair before the commit that brought it). The table gives the figures that moved.
+each testbench of ``make findings``, on the circuits of commit cc01ce9, and the integrator testbenches again on
+those of commit 1631f2d with the svt input pair). The table gives the figures that moved.
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ The picture doc/fll_frontend_layout.png is written from the GDS by
 ## 2. Area
 
 The cell measures 228.7 um by 137.7 um, an area of 31,487 um² (figure fll_frontend.area_um2 of
-`signoff run signoff/fll_frontend.toml --only drc,lvs,pex,faults`). The coarse array with its fixed columns and the
+`signoff run signoff/fll_frontend.toml --only drc,lvs,pex,faults` on the layout of commit cc01ce9). The coarse array with its fixed columns and the
 transistor row below it set the width.
 
 ## 3. Parasitic capacitance
@@ -44,7 +44,8 @@ transistor row below it set the width.
 The schematic carries no estimated wire loads, and every simulation of the drawn block takes its parasitics from
 the extracted netlist, written by `signoff extract signoff/fll_frontend.toml fll_frontend`. Its wiring capacitance
 is 1133 fF in all (figure fll_frontend.wiring_fF of the pex check). The table gives the sum of all its capacitors
-on each net against the budget of the plan's section on budgets.
+on each net, from the extraction of the layout of commit cc01ce9, against the budget of the plan's section on
+budgets.
 
 | net     | extracted | budget                                         |
 |---------|-----------|------------------------------------------------|
@@ -65,10 +66,10 @@ device with shared drains.
 
 ## 4. Trim range
 
-The frontend_trim testbench measures C0 on VC against the trim code at 1 MHz. The figures below come from
-`signoff sim signoff/clip_fll.toml frontend_trim --corner tt|slow|fast`, which simulates the extracted netlist,
-because signoff/clip_fll.toml gives fll_frontend its layout. The slow corner runs the high resistor and capacitor corners at -40 C, and
-the fast corner the low ones at 125 C.
+The frontend_trim testbench measures C0 on VC against the trim code at 1 MHz. The figures below come from `signoff
+sim signoff/clip_fll.toml frontend_trim --corner tt|slow|fast` on the front end of commit cc01ce9, which simulates
+the extracted netlist, because signoff/clip_fll.toml gives fll_frontend its layout. The slow corner runs the high
+resistor and capacitor corners at -40 C, and the fast corner the low ones at 125 C.
 
 | figure                        | tt        | slow      | fast      | plan                       |
 |-------------------------------|-----------|-----------|-----------|----------------------------|
