@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * harness.spice    Supply, control drivers and load around clip_fll
 * ----------------------------------------------------------------------------
-* The including deck sets vsupply, range_2m5, coarse, fine, enable_at,
-* ripple_pp, ripple_hz and ripple_delay, and drives tc0_n, the complement of
-* the coarse LSB, so that a run can step it through a register.
+* The including deck sets vsupply, coarse and fine, and writes the supply
+* source Vsupply (supply_pin to ground), the sources en_n and range_n that hold
+* the complements of EN and RANGE, and the drive of tc0, the coarse LSB, so
+* that a run can shape the supply, toggle RANGE and EN, or step the LSB.
 
 * Integration accuracy
 * The discharge width is the time reference, so its switch edges must be
@@ -13,48 +14,44 @@
 * the ring and sets no breakpoints.
 .option reltol=2e-4
 
-* Supply with source impedance
-.param ripple_edge = 2n
-.param ripple_half = {0.5/ripple_hz}
-Vsupply supply_pin 0 pulse({vsupply - ripple_pp/2} {vsupply + ripple_pp/2} {ripple_delay}
-+ {ripple_edge} {ripple_edge} {ripple_half - ripple_edge} {2*ripple_half})
+* Supply impedance
 Rsupply supply_pin vdd 1
 
-* Control inputs through kit inverters
-* Each source holds the complement of its pin, because the inverter flips it.
+* Control inputs
+* EN and RANGE come through kit inverters, each source holding the complement
+* of its pin. The static trim pins carry only DC in a run, so a source behind
+* a register's output resistance stands in for each driver.
 .param edge = 0.2n
+.param trim_ohms = 2k
+.func pin(level) {vsupply*level}
 .func pin_n(level) {vsupply*(1 - level)}
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k + 1))}
 
-Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)
-Vrange_n range_n 0 {pin_n(range_2m5)}
-Vtc1_n tc1_n 0 {pin_n(bit(coarse, 1))}
-Vtc2_n tc2_n 0 {pin_n(bit(coarse, 2))}
-Vtc3_n tc3_n 0 {pin_n(bit(coarse, 3))}
-Vtc4_n tc4_n 0 {pin_n(bit(coarse, 4))}
-Vtc5_n tc5_n 0 {pin_n(bit(coarse, 5))}
-Vtf0_n tf0_n 0 {pin_n(bit(fine, 0))}
-Vtf1_n tf1_n 0 {pin_n(bit(fine, 1))}
-Vtf2_n tf2_n 0 {pin_n(bit(fine, 2))}
-Vtf3_n tf3_n 0 {pin_n(bit(fine, 3))}
-Vtf4_n tf4_n 0 {pin_n(bit(fine, 4))}
-Vtf5_n tf5_n 0 {pin_n(bit(fine, 5))}
-
-
 Xen_drive    en_n    0 0 vdd vdd en    sky130_fd_sc_hd__inv_1
 Xrange_drive range_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
-Xtc0_drive   tc0_n   0 0 vdd vdd tc0   sky130_fd_sc_hd__inv_1
-Xtc1_drive   tc1_n   0 0 vdd vdd tc1   sky130_fd_sc_hd__inv_1
-Xtc2_drive   tc2_n   0 0 vdd vdd tc2   sky130_fd_sc_hd__inv_1
-Xtc3_drive   tc3_n   0 0 vdd vdd tc3   sky130_fd_sc_hd__inv_1
-Xtc4_drive   tc4_n   0 0 vdd vdd tc4   sky130_fd_sc_hd__inv_1
-Xtc5_drive   tc5_n   0 0 vdd vdd tc5   sky130_fd_sc_hd__inv_1
-Xtf0_drive   tf0_n   0 0 vdd vdd tf0   sky130_fd_sc_hd__inv_1
-Xtf1_drive   tf1_n   0 0 vdd vdd tf1   sky130_fd_sc_hd__inv_1
-Xtf2_drive   tf2_n   0 0 vdd vdd tf2   sky130_fd_sc_hd__inv_1
-Xtf3_drive   tf3_n   0 0 vdd vdd tf3   sky130_fd_sc_hd__inv_1
-Xtf4_drive   tf4_n   0 0 vdd vdd tf4   sky130_fd_sc_hd__inv_1
-Xtf5_drive   tf5_n   0 0 vdd vdd tf5   sky130_fd_sc_hd__inv_1
+
+Vtc1 tc1_source 0 {pin(bit(coarse, 1))}
+Vtc2 tc2_source 0 {pin(bit(coarse, 2))}
+Vtc3 tc3_source 0 {pin(bit(coarse, 3))}
+Vtc4 tc4_source 0 {pin(bit(coarse, 4))}
+Vtc5 tc5_source 0 {pin(bit(coarse, 5))}
+Vtf0 tf0_source 0 {pin(bit(fine, 0))}
+Vtf1 tf1_source 0 {pin(bit(fine, 1))}
+Vtf2 tf2_source 0 {pin(bit(fine, 2))}
+Vtf3 tf3_source 0 {pin(bit(fine, 3))}
+Vtf4 tf4_source 0 {pin(bit(fine, 4))}
+Vtf5 tf5_source 0 {pin(bit(fine, 5))}
+Rtc1 tc1_source tc1 {trim_ohms}
+Rtc2 tc2_source tc2 {trim_ohms}
+Rtc3 tc3_source tc3 {trim_ohms}
+Rtc4 tc4_source tc4 {trim_ohms}
+Rtc5 tc5_source tc5 {trim_ohms}
+Rtf0 tf0_source tf0 {trim_ohms}
+Rtf1 tf1_source tf1 {trim_ohms}
+Rtf2 tf2_source tf2 {trim_ohms}
+Rtf3 tf3_source tf3 {trim_ohms}
+Rtf4 tf4_source tf4 {trim_ohms}
+Rtf5 tf5_source tf5 {trim_ohms}
 
 * Device under test
 Xdut vdd 0 en range tc0 tc1 tc2 tc3 tc4 tc5 tf0 tf1 tf2 tf3 tf4 tf5 clk_out clip_fll

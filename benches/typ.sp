@@ -5,11 +5,15 @@ clip_fll typ bench
 
 .param vsupply={vdd}
 .param range_2m5=0 coarse=26 fine=32
-.param enable_at=0.2n ripple_pp=0 ripple_hz=1meg ripple_delay=0
+.param enable_at=0.2n
 .param vctrl_start=0.8
 
 .include benches/harness.spice
-Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}
+Vsupply supply_pin 0 {vsupply}
+Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)
+Vrange_n range_n 0 {pin_n(range_2m5)}
+Vtc0 tc0_source 0 {pin(bit(coarse, 0))}
+Rtc0 tc0_source tc0 {trim_ohms}
 .include circuits/clip_fll.spice
 .include build/phase_gen/fll_phase_gen.spice
 

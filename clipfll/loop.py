@@ -89,8 +89,18 @@ def tc_netlist(netlist, workdir):
     return path
 
 
+def supply_source(run):
+    """VDD at the run's level, or a square ripple around it that starts low and rises at ripple_delay."""
+    if not run.ripple_pp:
+        return ["Vsupply supply_pin 0 {vsupply}"]
+    return [f".param ripple_edge = {design.RIPPLE_EDGE_S:g}",
+            ".param ripple_half = {0.5/ripple_hz}",
+            "Vsupply supply_pin 0 pulse({vsupply - ripple_pp/2} {vsupply + ripple_pp/2} {ripple_delay}",
+            "+ {ripple_edge} {ripple_edge} {ripple_half - ripple_edge} {2*ripple_half})"]
+
+
 def lsb_driver(run):
-    """The coarse LSB's complement: a fixed level, or a register that toggles it at lsb_toggle_at.
+    """The coarse LSB: a fixed level behind the trim pins' source resistance, or a register that toggles it at lsb_toggle_at.
 
     The register takes the step on the falling edge of CLK_OUT, which falls
     inside the reset, so the switched plate is recharged from VDD and no charged
@@ -98,13 +108,15 @@ def lsb_driver(run):
     it starts from an even code.
     """
     if not run.lsb_toggle_at:
-        return ["Vtc0_n tc0_n 0 {pin_n(bit(coarse, 0))}"]
+        return ["Vtc0 tc0_source 0 {pin(bit(coarse, 0))}",
+                "Rtc0 tc0_source tc0 {trim_ohms}"]
     if run.coarse % 2:
         raise LoopError(f"{run.name}: the LSB step register clears to an even code, not {run.coarse}")
     at = run.lsb_toggle_at
     return [f"Vtc0_request tc0_request 0 pwl(0 0 {at:.6g} 0 {at + design.EDGE_S:.6g} {{vsupply}})",
             "Xtc0_register clk_out tc0_request en 0 0 vdd vdd tc0_held sky130_fd_sc_hd__dfrtn_1",
-            "Xtc0_held_n tc0_held 0 0 vdd vdd tc0_n sky130_fd_sc_hd__inv_1"]
+            "Xtc0_held_n tc0_held 0 0 vdd vdd tc0_n sky130_fd_sc_hd__inv_1",
+            "Xtc0_drive tc0_n 0 0 vdd vdd tc0 sky130_fd_sc_hd__inv_1"]
 
 
 def deck(run, header, netlist):
@@ -124,6 +136,9 @@ def deck(run, header, netlist):
     lines += [f".param {name}={value:g}" for name, value in params.items()]
     lines += [f".include {netlist}",
               f".include {HARNESS}",
+              *supply_source(run),
+              "Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)",
+              "Vrange_n range_n 0 {pin_n(range_2m5)}",
               *lsb_driver(run),
               f".include {TOP}",
               f".include {PHASE_GEN}",

@@ -82,11 +82,19 @@ def test_tuning_line_needs_two_frequencies():
         vco.through((0.8, 0.84), [np.nan, 40e6], 10e6)
 
 
+def test_supply_source_is_dc_or_a_ripple_pulse():
+    assert loop.supply_source(loop.Run(vctrl=0.8, periods=60)) == ["Vsupply supply_pin 0 {vsupply}"]
+    rippled = loop.supply_source(loop.Run(vctrl=0.8, periods=60, ripple_pp=0.1))
+    assert rippled[2].startswith("Vsupply supply_pin 0 pulse(")
+    assert "Vsupply" in loop.deck(loop.Run(vctrl=0.8, periods=60), "header.spice", "cells.spice")
+
+
 def test_lsb_register_only_on_even_codes():
     run = loop.Run(vctrl=0.8, periods=60, coarse=27, lsb_toggle_at=4e-6)
     with pytest.raises(loop.LoopError, match="even"):
         loop.lsb_driver(run)
-    assert loop.lsb_driver(loop.Run(vctrl=0.8, periods=60))[0].startswith("Vtc0_n")
+    static = loop.lsb_driver(loop.Run(vctrl=0.8, periods=60))
+    assert static[0].startswith("Vtc0 tc0_source") and static[1].startswith("Rtc0 tc0_source tc0")
     assert any("dfrtn" in line for line in loop.lsb_driver(loop.Run(vctrl=0.8, periods=60,
                                                                       lsb_toggle_at=4e-6)))
 
