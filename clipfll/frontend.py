@@ -37,6 +37,9 @@ READ_AT_TV      = 3.95
 # Drift
 DRIFT_TEMPS     = (-40.0, 27.0, 125.0)
 DRIFT_JOBS      = 3
+REFERENCE_TEMP  = 27.0
+TC1_SCALES      = (0.85, 1.15)
+TC1_PARAM       = "xhigh_tc1_scale"
 
 INVERTER        = "sky130_fd_sc_hd__inv_1"
 KIT_CELLS       = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -162,7 +165,8 @@ def inverter_cell(netlist, workdir):
     return path
 
 
-def deck(tv, header, netlist, inverter, *, range_name, coarse, fine, vdd, temp, starts, name):
+def deck(tv, header, netlist, inverter, *, range_name, coarse, fine, vdd, temp, starts, name,
+         tc1_scale=None):
     tstop = PERIODS * 4 * tv
     on_10m, on_2m5 = (1, 0) if range_name == "10M" else (0, 1)
     trim_pins = [(f"c{k}", bit) for k, bit in enumerate(bits(coarse))]
@@ -176,6 +180,10 @@ def deck(tv, header, netlist, inverter, *, range_name, coarse, fine, vdd, temp, 
              f".param edge = {EDGE_S:g}",
              f".options method = {METHOD} reltol = {RELTOL:g}",
              f".include {netlist}"]
+
+    # A later .param wins in ngspice, so this overrides the model file's own 1
+    if tc1_scale is not None:
+        lines.append(f".param {TC1_PARAM} = {tc1_scale:g}")
     if inverter is not None:
         lines.append(f".include {inverter}")
 
@@ -270,11 +278,25 @@ def run_ngspice(deck_text, workdir, name):
 # Balance
 # ----------------------------------------------------------------------------
 
+def scalable_tc1(model):
+    """Refuse a restored res_xhigh_po that has no tc1 scale, since the override would do nothing."""
+    model = Path(model)
+    if not model.is_file():
+        raise BalanceError(f"{model} is missing (make build)")
+    if not re.search(rf"^\.param\s+{TC1_PARAM}\s*=", model.read_text(), re.M):
+        raise BalanceError(f"{model} defines no {TC1_PARAM} (make build)")
+
+
 def balance(header, netlist, workdir, *, range_name="10M", coarse=design.NOMINAL_COARSE,
-            fine=design.NOMINAL_FINE, vdd=1.8, temp=27.0, restore_tc=True, name="balance"):
+            fine=design.NOMINAL_FINE, vdd=1.8, temp=27.0, restore_tc=True, tc1_scale=None,
+            name="balance"):
     """Output period 4 Tv at which the settled VIN equals VRS, by a secant search on Tv."""
     if range_name not in design.TARGET_HZ:
         raise BalanceError(f"range {range_name} is not 10M or 2M5")
+    if tc1_scale is not None:
+        if not restore_tc:
+            raise BalanceError("tc1 can be scaled only on the restored res_xhigh_po")
+        scalable_tc1(loop.XHIGH_TC)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(loop.SPICEINIT)
@@ -301,7 +323,7 @@ def balance(header, netlist, workdir, *, range_name="10M", coarse=design.NOMINAL
 
         text = deck(tv, Path(header).resolve(), cells.resolve(),
                     inverter.resolve() if inverter else None, range_name=range_name, coarse=coarse,
-                    fine=fine, vdd=vdd, temp=temp, starts=starts, name=run_name)
+                    fine=fine, vdd=vdd, temp=temp, starts=starts, name=run_name, tc1_scale=tc1_scale)
         raw_path, cpu = run_ngspice(text, workdir, run_name)
 
         # The first run only seeds the search, so it may carry more noise
@@ -351,28 +373,72 @@ def temp_label(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
 
+def scale_label(scale):
+    return f"tc1_{scale:.2f}".replace(".", "p")
+
+
 def drift(header, netlist, workdir, vdd, *, restore_tc=True, jobs=DRIFT_JOBS, **options):
     """Balances at the drift temperatures, run side by side in their own folders."""
-    def one(temp):
-        label = temp_label(temp)
-        return balance(header, netlist, Path(workdir) / f"balance_{label}", vdd=vdd, temp=temp,
-                       restore_tc=restore_tc, name=f"balance_{label}", **options)
+    nominal, _ = spread(header, netlist, workdir, vdd, scales=(), restore_tc=restore_tc, jobs=jobs,
+                        **options)
+    return nominal
+
+
+def spread(header, netlist, workdir, vdd, *, scales=TC1_SCALES, restore_tc=True, jobs=DRIFT_JOBS,
+           **options):
+    """Nominal balances and those with res_xhigh_po's tc1 scaled, all side by side.
+
+    The scaled runs skip 27 C and share the nominal 27 C balance as their
+    reference. tc1 enters as tc1 (T - 25), so the scale moves the 27 C period
+    by 2 K of its effect: at tt the scaled balances at 27 C read +0.015%
+    (0.85) and -0.009% (1.15) against the nominal one, at the search's
+    tolerance and far below the 0.9% that the scale moves 125 C.
+    """
+    if scales and not restore_tc:
+        raise BalanceError("tc1 can be scaled only on the restored res_xhigh_po")
+    points = [(None, temp) for temp in DRIFT_TEMPS]
+    points += [(scale, temp) for scale in scales for temp in DRIFT_TEMPS if temp != REFERENCE_TEMP]
+
+    def one(point):
+        scale, temp = point
+        label = temp_label(temp) if scale is None else f"{scale_label(scale)}_{temp_label(temp)}"
+        return point, balance(header, netlist, Path(workdir) / f"balance_{label}", vdd=vdd, temp=temp,
+                              restore_tc=restore_tc, tc1_scale=scale, name=f"balance_{label}",
+                              **options)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(one, DRIFT_TEMPS))
-    return {result.temp: result for result in results}
+        found = dict(pool.map(one, points))
+    nominal = {temp: found[(None, temp)] for temp in DRIFT_TEMPS}
+    scaled = {scale: {temp: found[(scale, temp)] for temp in DRIFT_TEMPS if temp != REFERENCE_TEMP}
+              for scale in scales}
+    return nominal, scaled
 
 
-def report(results, out):
+def report(results, out, scaled=None):
     periods = {temp: result.period_s for temp, result in results.items()}
-    shifts, worst = shifts_pct(periods)
+    shifts, worst = shifts_pct(periods, REFERENCE_TEMP)
     for temp, result in results.items():
         print(f"period_{temp_label(temp)}_ns = {result.period_s * 1e9:.5f}", file=out)
     for temp, shift in shifts.items():
         print(f"shift_{temp_label(temp)}_pct = {shift:.4f}", file=out)
     print(f"drift_pct = {worst:.4f}", file=out)
-    print(f"runs = {sum(result.iterations for result in results.values())}", file=out)
-    print(f"cpu_s = {sum(result.cpu_s for result in results.values()):.1f}", file=out)
+
+    # Scaled tc1 against the shared nominal reference
+    balances = list(results.values())
+    for scale, points in (scaled or {}).items():
+        label = scale_label(scale)
+        periods = {REFERENCE_TEMP: results[REFERENCE_TEMP].period_s}
+        periods.update({temp: result.period_s for temp, result in points.items()})
+        shifts, worst = shifts_pct(periods, REFERENCE_TEMP)
+        for temp, result in points.items():
+            print(f"period_{label}_{temp_label(temp)}_ns = {result.period_s * 1e9:.5f}", file=out)
+        for temp, shift in shifts.items():
+            print(f"shift_{label}_{temp_label(temp)}_pct = {shift:.4f}", file=out)
+        print(f"drift_{label}_pct = {worst:.4f}", file=out)
+        balances += list(points.values())
+
+    print(f"runs = {sum(result.iterations for result in balances)}", file=out)
+    print(f"cpu_s = {sum(result.cpu_s for result in balances):.1f}", file=out)
 
 
 def main(argv=None):
@@ -380,15 +446,18 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("drift", help="drift of the 10 MHz balance period from 27 C")
     command.add_argument("--flat-tc", action="store_true",
-                         help="keep the kit's res_xhigh_po, which ngspice runs flat in temperature")
+                         help="keep the kit's res_xhigh_po, which ngspice runs flat in temperature "
+                              "(no tc1 spread then)")
     command.add_argument("--jobs", type=int, help="balance points run at once (default CLIPFLL_JOBS or 3)")
     args = parser.parse_args(argv)
 
     try:
         jobs = args.jobs or int(os.environ.get("CLIPFLL_JOBS", DRIFT_JOBS))
         header, netlist, workdir, vdd = signoff_conditions()
-        results = drift(header, netlist, workdir, vdd, restore_tc=not args.flat_tc, jobs=jobs)
-        report(results, sys.stdout)
+        scales = () if args.flat_tc else TC1_SCALES
+        results, scaled = spread(header, netlist, workdir, vdd, scales=scales, restore_tc=not args.flat_tc,
+                                 jobs=jobs)
+        report(results, sys.stdout, scaled)
     except (BalanceError, ValueError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1

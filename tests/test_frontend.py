@@ -153,6 +153,64 @@ def test_report_prints_period_and_frequency_consistently():
     assert float(figures["drift_pct"]) == pytest.approx(0.2, abs=1e-4)
 
 
+def test_report_reads_scaled_tc1_against_the_nominal_reference():
+    def point(temp, tv):
+        return frontend.Balance(period_s=4 * tv, frequency_hz=0.25 / tv, iterations=3, tv_s=tv,
+                                temp=temp, vdd=VDD, cpu_s=2.0)
+
+    results = {temp: point(temp, tv) for temp, tv in [(-40.0, 25.01e-9), (27.0, 25e-9), (125.0, 25.05e-9)]}
+    scaled = {0.85: {-40.0: point(-40.0, 25.04e-9), 125.0: point(125.0, 25.1e-9)},
+              1.15: {-40.0: point(-40.0, 24.98e-9), 125.0: point(125.0, 25e-9)}}
+    out = io.StringIO()
+    frontend.report(results, out, scaled)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.getvalue().splitlines())}
+    assert figures["drift_pct"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["period_tc1_0p85_m40_ns"] == pytest.approx(100.16)
+    assert figures["shift_tc1_0p85_m40_pct"] == pytest.approx(0.16, abs=1e-4)
+    assert figures["shift_tc1_0p85_125_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["drift_tc1_0p85_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["shift_tc1_1p15_m40_pct"] == pytest.approx(-0.08, abs=1e-4)
+    assert figures["drift_tc1_1p15_pct"] == pytest.approx(0.08, abs=1e-4)
+    assert "period_tc1_1p15_27_ns" not in figures
+    assert figures["runs"] == 21
+    assert figures["cpu_s"] == pytest.approx(14.0)
+
+
+# ----------------------------------------------------------------------------
+# Scaled tc1
+# ----------------------------------------------------------------------------
+
+def scaled_deck(tc1_scale):
+    return frontend.deck(25e-9, "header.spice", "cells.spice", None, range_name="10M", coarse=32, fine=32,
+                         vdd=VDD, temp=-40.0, starts={"vin": 1.1}, name="run", tc1_scale=tc1_scale)
+
+
+def test_deck_overrides_tc1_scale_after_the_netlist():
+    lines = scaled_deck(0.85).splitlines()
+    assert lines.index(".param xhigh_tc1_scale = 0.85") == lines.index(".include cells.spice") + 1
+    assert "xhigh_tc1_scale" not in scaled_deck(None)
+
+
+def test_scaled_tc1_needs_the_restored_device(tmp_path):
+    with pytest.raises(frontend.BalanceError, match="restored"):
+        frontend.balance(tmp_path / "none.spice", tmp_path / "none.spice", tmp_path / "run",
+                         restore_tc=False, tc1_scale=1.15)
+    with pytest.raises(frontend.BalanceError, match="restored"):
+        frontend.spread(tmp_path / "none.spice", tmp_path / "none.spice", tmp_path / "run", VDD,
+                        restore_tc=False)
+
+
+def test_model_without_tc1_scale_is_refused(tmp_path):
+    model = tmp_path / "xhigh_po_tc.spice"
+    model.write_text(".subckt xhigh_po_tc r0 r1 sub\n.ends xhigh_po_tc\n")
+    with pytest.raises(frontend.BalanceError, match="xhigh_tc1_scale"):
+        frontend.scalable_tc1(model)
+    model.write_text(".param xhigh_tc1_scale = 1\n" + model.read_text())
+    frontend.scalable_tc1(model)
+    with pytest.raises(frontend.BalanceError, match="missing"):
+        frontend.scalable_tc1(tmp_path / "none.spice")
+
+
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------

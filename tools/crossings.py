@@ -28,6 +28,8 @@ CASES = {
     "ff_hot_low": dict(process="ff", temp=125, vdd=1.62, res="nom",  cap="nom"),
     "ss_rc_low":  dict(process="ss", temp=27,  vdd=1.8,  res="low",  cap="low"),
     "ff_rc_high": dict(process="ff", temp=27,  vdd=1.8,  res="high", cap="high"),
+    "fs_cold":    dict(process="fs", temp=-40, vdd=1.62, res="nom",  cap="nom"),
+    "sf_cold":    dict(process="sf", temp=-40, vdd=1.62, res="nom",  cap="nom"),
 }
 
 BENCHES = ["frontend_phases", "frontend_trim", "frontend_leakage", "integrator_gain",
@@ -46,6 +48,8 @@ BUDGETS = [
     ("integrator_gain",    "a_db_2m5",                  40,   None),
     ("integrator_balance", "dv_mv_10m",                 None, 30),
     ("integrator_balance", "dv_mv_2m5",                 None, 30),
+    ("integrator_balance", "held_error_mv_10m",         None, 1),
+    ("integrator_balance", "held_error_mv_2m5",         None, 1),
     ("integrator_slew",    "slew_up_mv_10m",            40,   None),
     ("integrator_slew",    "slew_cycle_mv_2m5",         40,   None),
     ("vco_tuning",         "k_vco_10m_per_v",           None, 8),
@@ -96,23 +100,31 @@ def header(case):
     return lines
 
 
-def kit_cells(netlist, target):
-    """Copy the standard-cell subcircuits of a netlist, such as signoff's extracted cells."""
+def copy_subcircuits(netlist, pattern, target, what):
+    """Copy the subcircuits of a netlist whose names match, such as signoff's extracted cells."""
     keep, cells = False, []
     for line in netlist.read_text().splitlines():
-        if re.match(r"^\.subckt\s+sky130_fd_sc_hd__", line, re.IGNORECASE):
+        if re.match(rf"^\.subckt\s+{pattern}", line, re.IGNORECASE):
             keep = True
         if keep:
             cells.append(line)
         if keep and re.match(r"^\.ends\b", line, re.IGNORECASE):
             keep = False
     if not cells:
-        raise ValueError(f"{netlist} holds no sky130_fd_sc_hd cells")
-    target.write_text(f"* Standard cells copied from {netlist} by crossings.py\n" + "\n".join(cells) + "\n")
+        raise ValueError(f"{netlist} holds no {what}")
+    target.write_text(f"* {what} copied from {netlist} by crossings.py\n" + "\n".join(cells) + "\n")
     return target
 
 
-def deck(bench, case, cells=None):
+def kit_cells(netlist, target):
+    return copy_subcircuits(netlist, r"sky130_fd_sc_hd__", target, "sky130_fd_sc_hd cells")
+
+
+def extracted_frontend(netlist, target):
+    return copy_subcircuits(netlist, r"fll_frontend\s", target, "fll_frontend")
+
+
+def deck(bench, case, cells=None, frontend=None):
     """The bench's own deck under the case's header, with its includes made absolute."""
     source = ROOT / "benches" / f"{bench}.sp"
     lines = source.read_text().splitlines()
@@ -127,6 +139,8 @@ def deck(bench, case, cells=None):
                 raise FileNotFoundError(f"{bench}: {path} is missing (run make build)")
             if cells and path.name == "sky130_fd_sc_hd.spice":
                 path = cells
+            if frontend and path.name == "fll_frontend.spice":
+                path = frontend
             line = f".include {path}"
         elif re.match(r"^\.(lib|temp)\b", line, re.IGNORECASE) or re.match(r"^\.param\s+vdd\s*=", line):
             raise ValueError(f"{bench}: the deck sets its own corner ({line.strip()})")
@@ -134,10 +148,10 @@ def deck(bench, case, cells=None):
     return "\n".join([lines[0]] + header(case) + body) + "\n"
 
 
-def run(bench, name, folder, cells):
+def run(bench, name, folder, cells, frontend):
     work = folder / name / bench
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck(bench, CASES[name], cells))
+    (work / "run.sp").write_text(deck(bench, CASES[name], cells, frontend))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (work / "run.log").write_text(log)
@@ -176,6 +190,12 @@ def derive(results):
                 vco[f"vctrl_minus_vbal_signed_{rng}_mv"] = offset
                 vco[f"vctrl_minus_vbal_{rng}_mv"] = abs(offset)
 
+        # Lock point of integrator_balance's own VCO search against vco_tuning's
+        held = results.get(("integrator_balance", name), {})
+        for rng in ("10m", "2m5"):
+            if f"vctrl_lock_{rng}_v" in vco and f"vlock_vco_{rng}" in held:
+                held[f"vlock_vco_minus_tuning_mv_{rng}"] = 1e3*(held[f"vlock_vco_{rng}"] - vco[f"vctrl_lock_{rng}_v"])
+
         # Reach of the trim, taking f as proportional to 1/C from the nominal code
         for rng in ("10m", "2m5"):
             if f"f_{rng}_mhz" in phases and {"c_nominal_pf", "cmin_pf", "cmax_pf"} <= trim.keys():
@@ -213,6 +233,9 @@ def main():
     parser.add_argument("--cells", type=Path,
                         help="netlist whose standard cells replace the kit's schematic ones, "
                              "such as the cells.spice of a signoff sim run")
+    parser.add_argument("--frontend", type=Path,
+                        help="netlist whose extracted fll_frontend replaces the schematic, "
+                             "such as the cells.spice of a signoff sim run of frontend_drift")
     args = parser.parse_args()
 
     names = args.cases.split(",")
@@ -226,10 +249,12 @@ def main():
 
     folder.mkdir(parents=True, exist_ok=True)
     cells = kit_cells(args.cells.resolve(), folder / "kit_cells.spice") if args.cells else None
+    frontend = (extracted_frontend(args.frontend.resolve(), folder / "fll_frontend_extracted.spice")
+                if args.frontend else None)
 
     results, problems = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(run, bench, name, folder, cells) for bench in benches for name in names]
+        jobs = [pool.submit(run, bench, name, folder, cells, frontend) for bench in benches for name in names]
         for job in concurrent.futures.as_completed(jobs):
             bench, name, figures, trouble = job.result()
             results[(bench, name)] = figures
@@ -241,6 +266,7 @@ def main():
     misses = judge(results, benches, names)
     report = {"cases": {name: CASES[name] for name in names},
               "cells": str(args.cells.resolve()) if args.cells else "kit schematic netlists",
+              "frontend": str(args.frontend.resolve()) if args.frontend else "schematic",
               "figures": {f"{bench} {name}": figures for (bench, name), figures in sorted(results.items())},
               "problems": problems,
               "misses": [dict(bench=bench, figure=figure, case=name, value=value, budget=why)

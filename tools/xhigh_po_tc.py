@@ -7,9 +7,11 @@
 The kit writes the res_xhigh_po body as a voltage-dependent expression, and
 ngspice does not apply a model's tc1 and tc2 to such a resistor, so the kit's
 device is flat in temperature. The copy keeps the kit's body expression and
-multiplies it by 1 + tc1 (T - tnom) + tc2 (T - tnom)^2 through temper, with
-tc1, tc2 and tnom read from the same model card. The output is a build file
-and is never committed.
+multiplies it by 1 + s tc1 (T - tnom) + tc2 (T - tnom)^2 through temper, with
+tc1, tc2 and tnom read from the same model card. The scale s is the global
+parameter xhigh_tc1_scale, defined here as 1; a deck that sets it again after
+the include runs the device with tc1 scaled, for the spread of the card's fit.
+The output is a build file and is never committed.
 """
 
 import argparse
@@ -19,6 +21,7 @@ from pathlib import Path
 
 KIT_NAME = "sky130_fd_pr__res_xhigh_po"
 NEW_NAME = "xhigh_po_tc"
+TC1_SCALE = "xhigh_tc1_scale"
 WIDTHS = ["0p35", "0p69", "1p41", "2p85", "5p73"]
 
 
@@ -55,7 +58,7 @@ def restored(block):
     if not expression.rstrip().endswith("}"):
         raise SystemExit("xhigh_po_tc: the rbody expression is not closed")
     expression = expression.rstrip()[:-1]
-    factor = f"(1+({tc1})*(temper-{tnom})+({tc2})*(temper-{tnom})**2)"
+    factor = f"(1+({tc1})*{TC1_SCALE}*(temper-{tnom})+({tc2})*(temper-{tnom})**2)"
     lines[start:end + 1] = [f"{head}r = {{({expression})*{factor}}}"]
 
     # The model card TC is now in the expression, so it must not apply twice
@@ -86,6 +89,7 @@ def main():
     text = "\n".join([
         f"* {NEW_NAME}: {KIT_NAME} from {models}",
         "* with the resbody tc1 and tc2 applied through temper; written by tools/xhigh_po_tc.py",
+        f".param {TC1_SCALE} = 1",
         restored(block),
         wrappers(),
         ""])
