@@ -14,7 +14,8 @@ The plan was checked against the specification by working concrete cases through
 finding below names the case that fails, its severity, the change made, and the testbench or run that shows the
 change. Findings R1 to R11 came from the first check of the plan, and C1 to C3 from a second one. S1 to S8
 came from a check of the first loop as built, with its netlists, its lock waveform, its block testbench figures
-and its measured CPU time.
+and its measured CPU time. T1 to T7 came from a check of the loop on the extracted front end, with a clean-clone
+CI run measured and loop runs at tt, slow and the fs and sf device corners.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +204,63 @@ and its measured CPU time.
      - Each fault lands with its part: the layout fault with the drawn front end, the model fault with the
        model, and the logic fault with the logic bench.
      - faults land with their parts
+   * - T1
+     - RANGE reaches the OTA slices, the VCO's control units and its ring loads from the pin, while the
+       discharge leg takes it at the start of cycle 0. At tt a toggle while locked gave one 351 ns period and
+       -2.3% for 4 us going down, and +1.4% and 0.9 us going up.
+     - moderate
+     - The phase generator gives its held range and complement to the integrator and the VCO, so every part
+       switches at the same cycle boundary.
+     - transitions findings testbench at tt and slow (doc/transitions.md)
+   * - T2
+     - EN low clears the counter at once, so CLK_OUT can fall two gate delays after it rose, a runt pulse into
+       the converter's logic, and the enable clamp then speeds up the ring.
+     - major
+     - EN low lets the output cycle finish, stops the counter at cycle 0 with CLK_OUT low, and only then clamps
+       VCTRL and resets the phases.
+     - transitions findings testbench (shortest CLK_OUT high and low time around EN falling)
+   * - T3
+     - Ripple and stability ran at the nominal code, which balances at 7.94 MHz at slow and 12.59 MHz at
+       fast, and the two ripple phases were five output periods apart, the same alignment with the sign
+       flipped.
+     - bench
+     - Open. Running supply, ripple and stability at the trim's first code, with four ripple alignments a
+       quarter output period apart, waits for loop runs that start near lock at every corner (design note
+       "Loop: shorter runs at L near 0.25 failed at slow").
+     - supply_ripple, loop_stability_10m and loop_stability_2m5 rows
+   * - T4
+     - At slow the trimmed loop locks with VCTRL near 0.42 V, where the OTA's held input error rises steeply
+       (2.4 mV at 0.40 V, about 0.5%). The fs and sf device corners had never been run.
+     - moderate
+     - fs and sf at -40 C and 1.62 V join the crossings, with the held input error at the lock point of a
+       part trimmed to 10 MHz on both ranges. At sf it reads 1.16 mV on 10 MHz and 5.06 mV on 2.5 MHz, past
+       1 mV, so the lock point must rise (wider VCO control and replica units); that change is not made yet
+       and stands in signoff/pending (design note "Integrator: the held input error passes 1 mV at sf").
+     - integrator_balance testbench through tools/crossings.py, supply_sensitivity row at slow
+   * - T5
+     - The fixed TC tap rests on the kit card's tc1 of res_xhigh_po, a fit that may be 12% off, about 0.5% of
+       period at 125 C.
+     - risk
+     - frontend_drift prints the drift with tc1 at 0.85 and 1.15 of the card beside the nominal figure. The
+       open taps stay reachable by a metal-only change.
+     - frontend_drift testbench (figures with no row)
+   * - T6
+     - accuracy_2m5 and the mismatch samples ran only where a switch in the product code was set, and CI still
+       took 88 minutes. The loop gain of 0.15 to 0.22 left a slow pole near 0.8 a period, and the meter waited
+       for two eight-period means to agree to 0.01%.
+     - major
+     - Open. A CINT of 13.5 pF centred L near 0.25 at tt, but 68-period runs with a bias-bound window failed
+       at slow, where starts from the front end's balance land up to 8.6% off and the locked period wanders
+       by 0.02% (design note "Loop: shorter runs at L near 0.25 failed at slow"). CINT and the runs stay as
+       they were, and the switch stays until the runs are short enough for every row to fit CI.
+     - signoff/pending (loop_cpu_budget, loop_runs_short)
+   * - T7
+     - The fine span is 0.90 of the coarse step from 31 to 32 and the largest fine step is 0.109% of C0, both
+       from the bottom-plate parasitics of the switched nodes.
+     - minor
+     - Open. Moving the switched node to the plate with the smaller parasitic is a layout change still to be
+       made (doc/frontend_layout.md), and the trim still stops after two or three loop runs.
+     - frontend_trim testbench, trim_10m row
 
 2. Block testbench figures
 ==========================
