@@ -66,8 +66,13 @@ tran 1n 33u 0 0.25n
 write transitions_range.raw v(clk_out) v(range) v(en) v(xdut.range_held) v(xdut.clamp) v(xdut.vctrl)
 
 * EN drops late in the high phase
-alterparam to_2m5_low=1 to_10m_low=1 to_2m5_high=1 to_10m_high=1
-alterparam drop_at=3u drop_ohms=220k
+* alterparam takes one parameter a line and leaves the rest of a line unread
+alterparam to_2m5_low=1
+alterparam to_10m_low=1
+alterparam to_2m5_high=1
+alterparam to_10m_high=1
+alterparam drop_at=3u
+alterparam drop_ohms=220k
 reset
 tran 1n 3.5u 0 0.25n
 write transitions_enable.raw v(clk_out) v(range) v(en) v(xdut.range_held) v(xdut.clamp) v(xdut.vctrl)
