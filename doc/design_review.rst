@@ -233,9 +233,10 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        (2.4 mV at 0.40 V, about 0.5%). The fs and sf device corners had never been run.
      - moderate
      - fs and sf at -40 C and 1.62 V join the crossings, with the held input error at the lock point of a
-       part trimmed to 10 MHz on both ranges. At sf it reads 1.16 mV on 10 MHz and 5.06 mV on 2.5 MHz, past
-       1 mV, so the lock point must rise (wider VCO control and replica units); that change is not made yet
-       and stands in signoff/pending (design note "Integrator: the held input error passes 1 mV at sf").
+       part trimmed to 10 MHz on both ranges. At sf it reads 1.16 mV on 10 MHz and 5.06 mV on 2.5 MHz, and
+       at slow 1.81 mV on 2.5 MHz, past 1 mV, so the lock point must rise (wider VCO control and replica
+       units); that change is not made yet and stands in signoff/pending (design note "Integrator: the held
+       input error passes 1 mV at sf, and at slow on 2.5 MHz").
      - integrator_balance testbench through tools/crossings.py, supply_sensitivity row at slow
    * - T5
      - The fixed TC tap rests on the kit card's tc1 of res_xhigh_po, a fit that may be 12% off, about 0.5% of

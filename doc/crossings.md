@@ -17,6 +17,8 @@ and the MIM capacitor, as listed below.
 | ff_hot_low | ff      | 125 C       | 1.62 V | nominal   | nominal    | fast and hot at low supply   |
 | ss_rc_low  | ss      | 27 C        | 1.8 V  | low       | low        | passives against transistors |
 | ff_rc_high | ff      | 27 C        | 1.8 V  | high      | high       | passives against transistors |
+| fs_cold    | fs      | -40 C       | 1.62 V | nominal   | nominal    | fast NMOS, slow PMOS, cold   |
+| sf_cold    | sf      | -40 C       | 1.62 V | nominal   | nominal    | slow NMOS, fast PMOS, cold   |
 
 The slow corner already joins slow devices, cold and low supply with high passives, so ss_cold and ff_hot_low keep
 nominal passives. The passives are crossed with the devices at 27 C and 1.8 V, which is the trim condition.
@@ -125,3 +127,24 @@ only the part that does not move with temperature. The
 proposed mend is to feed the OTA tail from a replica of the ring's current at lock in place of fll_bias, or else
 to raise A by about 15 dB, so that 230 mV is worth less than 0.05%. The accuracy rows at slow and fast will show
 how much of the offset is left after the trim.
+
+## 5. Held input error at the fs and sf crossings
+
+fs_cold and sf_cold joined the cases after the table of section 3, with the integrator_balance figures of the
+OTA's held input error: VCTRL is held where the VCO block alone runs at 40 MHz (10 MHz out) or 10 MHz (2.5 MHz
+out), and VIN - VRS is swept to null the OTA's output current. 1 mV of it is about 0.2% of the output frequency.
+These figures come from `python3 tools/crossings.py RUN --cases tt,slow,fs_cold,sf_cold --benches
+integrator_balance --cells CELLS` at commit 1a1ed9c, CELLS being the cells.spice of a `signoff sim
+signoff/clip_fll.toml typ --corner tt` run; the other testbenches were not run at these two cases on that commit.
+
+| figure                                  | budget      | tt     | slow   | fs_cold | sf_cold |
+|-----------------------------------------|-------------|--------|--------|---------|---------|
+| VCTRL at the VCO's lock point (V)       |             |  0.803 |  0.433 |   0.673 |   0.430 |
+| held input error (mV)                   | at most 1   |  +0.02 |  -0.93 |   -0.30 |   -1.16 |
+| VCTRL at the lock point, 2.5 MHz (V)    |             |  0.800 |  0.412 |   0.649 |   0.408 |
+| held input error, 2.5 MHz (mV)          | at most 1   |  +0.01 |  -1.81 |   -0.41 |   -5.06 |
+
+The error passes 1 mV on 2.5 MHz at slow and on both ranges at sf_cold, where the lock point sits at the bottom of
+the span over which the OTA keeps its gain (design note "Integrator: the held input error passes 1 mV at sf, and
+at slow on 2.5 MHz"). The fix, a higher lock point from wider VCO control and replica units, is not made yet and
+stands in signoff/pending.
