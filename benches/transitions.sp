@@ -54,7 +54,8 @@ Xen_n   enable_request drop_n 0 0 vdd vdd en_n sky130_fd_sc_hd__nand2_1
 .include build/phase_gen/fll_phase_gen.spice
 
 * Start near lock, with the held samples at the divider ratio
-.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.616*vsupply} v(xdut.xvco.ring1)=0
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.616*vsupply} v(xdut.vrs)={0.616*vsupply}
++ v(xdut.xvco.ring1)=0
 
 .control
 set num_threads=1
