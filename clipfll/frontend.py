@@ -414,27 +414,26 @@ def spread(header, netlist, workdir, vdd, *, scales=TC1_SCALES, restore_tc=True,
     return nominal, scaled
 
 
-def report(results, out, scaled=None):
-    periods = {temp: result.period_s for temp, result in results.items()}
+def print_drift(points, reference_s, prefix, out):
+    """Periods and shifts of balances at the drift temperatures against the 27 C period, and the worst shift."""
+    periods = {REFERENCE_TEMP: reference_s}
+    periods.update({temp: result.period_s for temp, result in points.items()})
     shifts, worst = shifts_pct(periods, REFERENCE_TEMP)
-    for temp, result in results.items():
-        print(f"period_{temp_label(temp)}_ns = {result.period_s * 1e9:.5f}", file=out)
+    for temp, result in points.items():
+        print(f"period_{prefix}{temp_label(temp)}_ns = {result.period_s * 1e9:.5f}", file=out)
     for temp, shift in shifts.items():
-        print(f"shift_{temp_label(temp)}_pct = {shift:.4f}", file=out)
-    print(f"drift_pct = {worst:.4f}", file=out)
+        print(f"shift_{prefix}{temp_label(temp)}_pct = {shift:.4f}", file=out)
+    print(f"drift_{prefix}pct = {worst:.4f}", file=out)
+
+
+def report(results, out, scaled=None):
+    reference_s = results[REFERENCE_TEMP].period_s
+    print_drift(results, reference_s, "", out)
 
     # Scaled tc1 against the shared nominal reference
     balances = list(results.values())
     for scale, points in (scaled or {}).items():
-        label = scale_label(scale)
-        periods = {REFERENCE_TEMP: results[REFERENCE_TEMP].period_s}
-        periods.update({temp: result.period_s for temp, result in points.items()})
-        shifts, worst = shifts_pct(periods, REFERENCE_TEMP)
-        for temp, result in points.items():
-            print(f"period_{label}_{temp_label(temp)}_ns = {result.period_s * 1e9:.5f}", file=out)
-        for temp, shift in shifts.items():
-            print(f"shift_{label}_{temp_label(temp)}_pct = {shift:.4f}", file=out)
-        print(f"drift_{label}_pct = {worst:.4f}", file=out)
+        print_drift(points, reference_s, f"{scale_label(scale)}_", out)
         balances += list(points.values())
 
     print(f"runs = {sum(result.iterations for result in balances)}", file=out)
