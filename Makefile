@@ -10,7 +10,7 @@ RANGE    ?= 10M
 
 export PDK_ROOT
 
-.PHONY: all build typ trim test signoff findings transitions corners core model datasheet clean
+.PHONY: all build typ trim test signoff findings corners core model datasheet clean
 
 all: build
 
@@ -51,11 +51,6 @@ trim: build
 
 FINDINGS = $(foreach corner,tt slow fast,$(addsuffix :$(corner),frontend_phases frontend_trim \
            frontend_leakage integrator_gain integrator_balance integrator_slew vco_tuning vco_supply))
-
-# RANGE toggles and EN falls on the locked loop, a findings deck of about
-# 40 minutes at each corner, left out of CI for its length
-transitions: build
-	signoff sim $(CONFIG) transitions --corner tt,slow --samples 0
 
 findings: build
 	@for item in $(FINDINGS); do \

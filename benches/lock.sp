@@ -17,7 +17,7 @@ Rtc0 tc0_source tc0 {trim_ohms}
 .include build/phase_gen/fll_phase_gen.spice
 
 * EN is low until enable_at, which holds VCTRL at ground
-.ic v(xdut.vctrl)=0 v(xdut.vrs)={0.616*vsupply} v(xdut.xvco.ring1)=0
+.ic v(xdut.vctrl)=0 v(xdut.xvco.ring1)=0
 
 .control
 set num_threads=1

@@ -18,8 +18,7 @@ Rtc0 tc0_source tc0 {trim_ohms}
 .include build/phase_gen/fll_phase_gen.spice
 
 * Start near lock, with the held samples at the divider ratio
-.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.616*vsupply} v(xdut.vrs)={0.616*vsupply}
-+ v(xdut.xvco.ring1)=0
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.616*vsupply} v(xdut.xvco.ring1)=0
 
 .control
 set num_threads=1

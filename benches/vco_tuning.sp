@@ -50,7 +50,7 @@ XPICKD   clock_driven choose   0 0 vdd_logic vdd_logic pick_driven sky130_fd_sc_
 XPICK    pick_vco pick_driven  0 0 vdd_logic vdd_logic clock       sky130_fd_sc_hd__nand2_1
 
 XPHASE   clock enable range ph_rst_b ph_rst ph_dchg_10m ph_dchg_2m5 ph_smp ph_smp_b
-+        clk_out phase_clamp phase_range_held phase_range_held_b vdd_logic 0 fll_phase_gen
++        clk_out phase_en_b phase_range_b vdd_logic 0 fll_phase_gen
 
 * EN rises at 2 ns in every run, so the flops leave reset from a known state
 VENABLE  enable_in  0          pwl(0 0 2n 0 2.2n {vdd})

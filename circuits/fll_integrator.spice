@@ -2,7 +2,7 @@
 * fll_integrator.spice    gm-C integrator for VCTRL
 * ----------------------------------------------------------------------------
 
-.subckt fll_integrator VDD VSS VINP VINN VCTRL IBIAS EN CLAMP RANGE RANGE_B
+.subckt fll_integrator VDD VSS VINP VINN VCTRL IBIAS EN EN_B RANGE RANGE_B
 
 * ----------------------------------------------------------------------------
 * Tail bias
@@ -63,8 +63,7 @@ XMSU   MIRROR_SW  RANGE_B    VDD        VDD  sky130_fd_pr__pfet_01v8      W=0.42
 * ----------------------------------------------------------------------------
 * Enable clamp
 * ----------------------------------------------------------------------------
-* CLAMP comes from the phase generator once CLK_OUT has stopped after EN fell.
-XMC    VCTRL      CLAMP      VSS        VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, so a 1 ns enable edge moves VCTRL by a few mV
+XMC    VCTRL      EN_B       VSS        VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, so a 1 ns enable edge moves VCTRL by a few mV
 
 * ----------------------------------------------------------------------------
 * CINT
@@ -103,7 +102,7 @@ Cw_TAIL_1     TAIL_1     VSS  1f
 Cw_TAIL_2     TAIL_2     VSS  1f
 Cw_TAIL_3     TAIL_3     VSS  1f
 Cw_TAIL_4     TAIL_4     VSS  1f
-Cw_CLAMP      CLAMP      VSS  2f
+Cw_EN_B       EN_B       VSS  2f
 Cw_RANGE      RANGE      VSS  2f
 Cw_RANGE_B    RANGE_B    VSS  2f
 

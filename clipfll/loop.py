@@ -142,8 +142,7 @@ def deck(run, header, netlist):
               *lsb_driver(run),
               f".include {TOP}",
               f".include {PHASE_GEN}",
-              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vin:.5f} v(xdut.vrs)={vin:.5f} "
-              "v(xdut.xvco.ring1)=0",
+              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vin:.5f} v(xdut.xvco.ring1)=0",
               ".control",
               "set num_threads=1",
               f"save {saves}",

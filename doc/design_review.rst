@@ -209,16 +209,19 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        discharge leg takes it at the start of cycle 0. At tt a toggle while locked gave one 351 ns period and
        -2.3% for 4 us going down, and +1.4% and 0.9 us going up.
      - moderate
-     - The phase generator gives its held range and complement to the integrator and the VCO, so every part
-       switches at the same cycle boundary.
-     - transitions findings testbench at tt and slow (doc/transitions.md)
+     - Open. A phase generator that gives its held range to the integrator and the VCO was built with T2 and
+       withdrawn with it (design note "Phase generator: the clean stop on EN left the loop's start to the
+       operating point").
+     - signoff/pending (phase_gen_clean_stop)
    * - T2
      - EN low clears the counter at once, so CLK_OUT can fall two gate delays after it rose, a runt pulse into
        the converter's logic, and the enable clamp then speeds up the ring.
      - major
-     - EN low lets the output cycle finish, stops the counter at cycle 0 with CLK_OUT low, and only then clamps
-       VCTRL and resets the phases.
-     - transitions findings testbench (shortest CLK_OUT high and low time around EN falling)
+     - Open. The clean stop took the reset off the phase flops, and the loop runs then started from whatever
+       state the operating point gave them: VRS at 0.63 V in one run and VCTRL running away in another (same
+       design note). The phase generator stays as it was until a version that keeps a known start state passes
+       the whole CI.
+     - signoff/pending (phase_gen_clean_stop)
    * - T3
      - Ripple and stability ran at the nominal code, which balances at 7.94 MHz at slow and 12.59 MHz at
        fast, and the two ripple phases were five output periods apart, the same alignment with the sign

@@ -4,9 +4,9 @@
 # ----------------------------------------------------------------------------
 """Write the Yosys netlist of fll_phase_gen as a SPICE subcircuit of kit cells.
 
-Every output is driven through a sky130_fd_sc_hd__buf_2, as the flow's port
-buffering would drive it, and every net between cells carries an estimated
-wire load.
+Each phase output and CLK_OUT is driven through a sky130_fd_sc_hd__buf_2, as
+the flow's port buffering would drive it, and every net between cells carries
+an estimated wire load.
 """
 
 import argparse
@@ -15,9 +15,9 @@ import re
 import sys
 from pathlib import Path
 
-DRIVEN = ["PH_RST_B", "PH_RST", "PH_DCHG_10M", "PH_DCHG_2M5", "PH_SMP", "PH_SMP_B", "CLK_OUT",
-          "CLAMP", "RANGE_HELD", "RANGE_HELD_B"]
-PORTS = ["CLK_VCO", "EN", "RANGE", *DRIVEN]
+DRIVEN = ["PH_RST_B", "PH_RST", "PH_DCHG_10M", "PH_DCHG_2M5", "PH_SMP", "PH_SMP_B", "CLK_OUT"]
+PORTS = ["CLK_VCO", "EN", "RANGE", "PH_RST_B", "PH_RST", "PH_DCHG_10M",
+         "PH_DCHG_2M5", "PH_SMP", "PH_SMP_B", "CLK_OUT", "EN_B", "RANGE_B"]
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 OUTPUT_DRIVER = "sky130_fd_sc_hd__buf_2"
 WIRE_LOAD_FF = 1.5

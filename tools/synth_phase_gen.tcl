@@ -15,9 +15,6 @@ read_slang rtl/fll_phase_gen.sv
 synth -top fll_phase_gen -flatten
 dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
-
-# dfflibmap gives each falling-edge flop its own clock inverter
-opt_merge -share_all
 opt_clean -purge
 check -assert
 stat -liberty $liberty

@@ -28,7 +28,7 @@ The loop is made of four analog blocks and one piece of logic, each in its own f
 | fll_integrator | circuits/fll_integrator.spice | 5T OTA with replica load, CINT, RANGE scaling, EN clamp    |
 | fll_bias       | circuits/fll_bias.spice       | peaking current reference for the OTA tail                 |
 | fll_vco        | circuits/fll_vco.spice        | replica control source, starved ring, level shifter        |
-| fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT, held range, clamp |
+| fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT      |
 | clip_fll       | circuits/clip_fll.spice       | top level                                                  |
 
 The phase generator is synthesised by Yosys to sky130_fd_sc_hd cells (tools/synth_phase_gen.tcl), and
@@ -170,9 +170,8 @@ with:
 
 `make trim RANGE=10M` (or `RANGE=2M5`) runs the production trim search, `make corners` runs every row at tt, slow
 and fast with the mismatch samples, `make findings` runs the block testbenches of the design review at the three
-corners, `make transitions` runs the RANGE and EN transitions of the locked loop at tt and slow (doc/transitions.md;
-about 40 minutes a corner, not part of CI), `make core` draws and signs off the front end, and `make signoff` runs
-`signoff run` on every configuration. `make model` and `make datasheet` are not built yet and say so.
+corners, `make core` draws and signs off the front end, and `make signoff` runs `signoff run` on every
+configuration. `make model` and `make datasheet` are not built yet and say so.
 
 The static trim pins of the loop testbenches are fed from a source through 2 kohm, which carries only DC in a
 run; EN, RANGE and the coarse LSB that the stability testbench steps keep their kit inverters.
