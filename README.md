@@ -81,6 +81,12 @@ for time in its supply runs, before it gave a figure, so the row has no figure a
 ran at commit 163fba6 (59 minutes, 43 of them beside that supply run): they read 0.213%, 0.175%, 0.157%, 0.154% and
 0.171%, and the nominal part beside them 0.213% as in CI.
 
+The loop testbenches now feed the static trim pins through 2 kohm from a source (section 6). In the `.ci/run` of
+commit 5fac2f7 on a clean clone with an empty HOME, on the extracted core, the rows that had finished when this
+text was written read: typ_10m 9.952 MHz, typ_2m5 2.503 MHz and supply_current 48.3 uA at tt; trim_10m 0.038% at
+tt; lock_range 9.951, 7.937 and 12.588 MHz and lock_time 4.19, 4.00 and 4.43 us at tt, slow and fast. The other
+rows of that run are not given here.
+
 The supply row is not met. The front end alone gives 0.35 to 0.42 %/V in the lower half of the supply range at
 every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow (design note "Loop:
 where the supply sensitivity comes from"). Every row that is not met, and every part not built, is listed with its
