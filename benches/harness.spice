@@ -20,7 +20,9 @@ Rsupply supply_pin vdd 1
 * Control inputs
 * EN and RANGE come through kit inverters, each source holding the complement
 * of its pin. The static trim pins carry only DC in a run, so a source behind
-* a register's output resistance stands in for each driver.
+* a register's output resistance stands in for each driver. The sources
+* follow the supply pin, as a register's output would under a stepped or
+* rippled supply.
 .param edge = 0.2n
 .param trim_ohms = 2k
 .func pin(level) {vsupply*level}
@@ -30,17 +32,17 @@ Rsupply supply_pin vdd 1
 Xen_drive    en_n    0 0 vdd vdd en    sky130_fd_sc_hd__inv_1
 Xrange_drive range_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 
-Vtc1 tc1_source 0 {pin(bit(coarse, 1))}
-Vtc2 tc2_source 0 {pin(bit(coarse, 2))}
-Vtc3 tc3_source 0 {pin(bit(coarse, 3))}
-Vtc4 tc4_source 0 {pin(bit(coarse, 4))}
-Vtc5 tc5_source 0 {pin(bit(coarse, 5))}
-Vtf0 tf0_source 0 {pin(bit(fine, 0))}
-Vtf1 tf1_source 0 {pin(bit(fine, 1))}
-Vtf2 tf2_source 0 {pin(bit(fine, 2))}
-Vtf3 tf3_source 0 {pin(bit(fine, 3))}
-Vtf4 tf4_source 0 {pin(bit(fine, 4))}
-Vtf5 tf5_source 0 {pin(bit(fine, 5))}
+Etc1 tc1_source 0 supply_pin 0 {bit(coarse, 1)}
+Etc2 tc2_source 0 supply_pin 0 {bit(coarse, 2)}
+Etc3 tc3_source 0 supply_pin 0 {bit(coarse, 3)}
+Etc4 tc4_source 0 supply_pin 0 {bit(coarse, 4)}
+Etc5 tc5_source 0 supply_pin 0 {bit(coarse, 5)}
+Etf0 tf0_source 0 supply_pin 0 {bit(fine, 0)}
+Etf1 tf1_source 0 supply_pin 0 {bit(fine, 1)}
+Etf2 tf2_source 0 supply_pin 0 {bit(fine, 2)}
+Etf3 tf3_source 0 supply_pin 0 {bit(fine, 3)}
+Etf4 tf4_source 0 supply_pin 0 {bit(fine, 4)}
+Etf5 tf5_source 0 supply_pin 0 {bit(fine, 5)}
 Rtc1 tc1_source tc1 {trim_ohms}
 Rtc2 tc2_source tc2 {trim_ohms}
 Rtc3 tc3_source tc3 {trim_ohms}

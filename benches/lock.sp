@@ -10,8 +10,8 @@ clip_fll lock bench
 .include benches/harness.spice
 Vsupply supply_pin 0 {vsupply}
 Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)
-Vrange_n range_n 0 {pin_n(range_2m5)}
-Vtc0 tc0_source 0 {pin(bit(coarse, 0))}
+Erange_n range_n 0 supply_pin 0 {1 - range_2m5}
+Etc0 tc0_source 0 supply_pin 0 {bit(coarse, 0)}
 Rtc0 tc0_source tc0 {trim_ohms}
 .include circuits/clip_fll.spice
 .include build/phase_gen/fll_phase_gen.spice

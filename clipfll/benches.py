@@ -5,43 +5,31 @@
 import argparse
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from clipfll import design, frontend, loop, meter, raw, trim, vco
 
-SUPPLY_POINTS = (1.62, 1.8, 1.98)
 ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 
-# A third trim run on every chain costs more CPU than CI has, so the accuracy
-# testbenches stop after two where the second lands within PART_TRIM_WITHIN,
-# and run the third only where it does not (the slow corner, where the first
-# code from the front end lands about 4% off and the second crosses the
-# irregular steps of the low coarse codes). The supply testbench stops after
-# two. The residue of the trim is part of an accuracy reading.
-PART_TRIM_RUNS = 2
-PART_TRIM_WITHIN = 2.5e-3
+# Supply testbench, one run stepped from the lowest supply up
+# A 0.18 V step kicks the period by about 1.4% for two periods and leaves an
+# overshoot of 0.3% that decays by about 0.9 a period at slow, so each later
+# segment is planned as a start 3% off.
+SUPPLY_POINTS = (1.62, 1.8, 1.98)
+SUPPLY_STEP_ERROR = 0.03
 
-# Runs beyond CI's time
-# The five mismatch samples of the accuracy testbench cost about 13,000 s of
-# CPU on the extracted front end, and the 2.5 MHz accuracy runs take about
-# 25 minutes each, which CI's time does not hold beside the other rows. They
-# run only where FULL_SWITCH is set (make corners sets it).
-FULL_SWITCH = "CLIPFLL_FULL"
-
-# Start error of a run, in ln f
-CORNER_STEP = 0.01
-NOMINAL_STEP = 0.01
+# Ripple alignments, in output periods between the ripple's rising edge and
+# the run's start
+RIPPLE_ALIGNMENTS = (0.0, 0.25, 0.5, 0.75)
+RIPPLE_PERIODS = 4
 
 # Stability run
 STEP_TAIL_PERIODS = 30
+STEP_SPAN = 8
 STEP_DRIFT_SHARE = 0.05
-RIPPLE_WINDOW = 40
-
-
-class NotRun(RuntimeError):
-    pass
 
 
 def worst_slope_pct_per_v(points):
@@ -73,46 +61,28 @@ def corner():
         raise SystemExit(f"{missing.args[0]} is not set; run through signoff") from None
 
 
-def nominal_frequency(range_name, vdd, temp, header, netlist, workdir, restore_tc=False):
-    """Output frequency at the nominal code, from the front end's own balance."""
-    balance = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
-                               vdd=vdd, temp=temp, restore_tc=restore_tc,
-                               name=f"nominal_{range_name.lower()}_{label(temp, 'c')}")
-    return balance.frequency_hz
-
-
 # ----------------------------------------------------------------------------
 # Accuracy and supply
 # ----------------------------------------------------------------------------
 
-def chained(trimmed, best, starter, vdd, temp, step, name):
+def chained(trimmed, best, starter, vdd, temp, name):
     """A run at new conditions from the trimmed code, started where the loop is predicted to lock."""
     expected = trimmed.frequency_hz
-    return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=loop.run_periods(step),
+    return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=loop.run_periods(design.START_ERROR),
                     range_name=trimmed.run.range_name, coarse=best.coarse, fine=best.fine, vdd=vdd,
                     temp=temp, expected_hz=expected, vin=starter.vin(vdd, temp), name=name)
 
 
 def accuracy(args, header, netlist, workdir):
     vdd, _ = corner()
-    if not os.environ.get(FULL_SWITCH):
-        if os.environ.get("SIGNOFF_SEED"):
-            raise NotRun(f"mismatch sample {os.environ['SIGNOFF_SEED']} not run: the samples run only with "
-                         f"{FULL_SWITCH}=1 (make corners), because CI's time does not hold them")
-        if args.range_name == "2M5":
-            raise NotRun(f"2.5 MHz accuracy not run: it runs only with {FULL_SWITCH}=1 (make corners), "
-                         "because CI's time does not hold it")
     target = design.TARGET_HZ[args.range_name]
     best, steps, trimmed, starter = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
-                                                             netlist, restore_tc=True,
-                                                             runs=trim.MAX_RUNS,
-                                                             short_runs=PART_TRIM_RUNS,
-                                                             short_within=PART_TRIM_WITHIN)
+                                                             netlist, restore_tc=True)
 
     def measure(temp):
         if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
             return trimmed
-        run = chained(trimmed, best, starter, vdd, temp, CORNER_STEP, f"temp_{label(temp, 'c')}")
+        run = chained(trimmed, best, starter, vdd, temp, f"temp_{label(temp, 'c')}")
         return loop.simulate(run, workdir, header, netlist, restore_tc=True)
 
     results = loop.side_by_side([lambda temp=temp: measure(temp) for temp in ACCURACY_TEMPS])
@@ -125,6 +95,8 @@ def accuracy(args, header, netlist, workdir):
     print(f"trim_f_mhz = {best.frequency_hz / 1e6:.6f}")
     print(f"trim_code = {best.code}")
     print(f"trim_runs = {len(steps)}")
+    print(f"trim_residue_pct = {(best.frequency_hz / target - 1) * 100:.4f}")
+    print(f"fine_lsb_pct = {trim.local_step(best.coarse, best.fine) * 100:.4f}")
     flat_tc_estimate(args.range_name, vdd, dict(zip(ACCURACY_TEMPS, errors)), header, netlist,
                      workdir / "flat_tc")
     print(f"err_pct = {worst_error_pct(errors):.4f}")
@@ -159,66 +131,84 @@ def flat_tc_estimate(range_name, vdd, errors, header, netlist, workdir):
 
 
 def supply(args, header, netlist, workdir):
+    """Locked frequency at each supply point of one run at the trim's first code, and the worst slope."""
     _, temp = corner()
-    # The slope across the supply carries little of the trim's residue, so the
-    # supply testbench keeps two trim runs at every corner.
-    best, steps, trimmed, starter = trim.trim_on_transistors("10M", workdir / "trim", header, netlist,
-                                                             runs=PART_TRIM_RUNS)
-
-    def measure(vdd):
-        if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
-            return trimmed
-        run = chained(trimmed, best, starter, vdd, temp, CORNER_STEP, f"vdd_{label(vdd, 'v')}")
-        return loop.simulate(run, workdir, header, netlist)
-
-    results = loop.side_by_side([lambda vdd=vdd: measure(vdd) for vdd in SUPPLY_POINTS])
+    (coarse, fine), expected = trim.first_code("10M", workdir / "trim", header, netlist)
+    starter = loop.Starter(header, netlist, Path(workdir), "10M")
+    lengths = [loop.run_periods(design.START_ERROR)] + \
+              [loop.run_periods(SUPPLY_STEP_ERROR)] * (len(SUPPLY_POINTS) - 1)
+    ends = np.cumsum(lengths) / expected
+    first, *later = SUPPLY_POINTS
+    run = loop.Run(vctrl=starter.start(first, temp, expected), periods=sum(lengths), coarse=coarse,
+                   fine=fine, vdd=first, temp=temp, expected_hz=expected, vin=starter.vin(first, temp),
+                   supply_steps=tuple(zip(ends[:-1], later)), name="supply_steps")
+    time, signals, _ = loop.trace(run, workdir, header, netlist)
     points = []
-    for vdd, result in zip(SUPPLY_POINTS, results):
-        points.append((vdd, result.frequency_hz))
-        print(f"f_{label(vdd, 'v')}_mhz = {result.frequency_hz / 1e6:.6f}")
-    print(f"trim_code = {best.code}")
+    # The deck's stop time is rounded, so the last segment ends with the record
+    ends[-1] = min(ends[-1], float(time[-1]))
+    for vdd, start, end in zip(SUPPLY_POINTS, [0.0, *ends[:-1]], ends):
+        if start:
+            start += design.SUPPLY_RAMP_S
+        measured = meter.measure_between(time, signals["v(clk_out)"], vdd, start, end)
+        points.append((vdd, measured.frequency_hz))
+        print(f"f_{label(vdd, 'v')}_mhz = {measured.frequency_hz / 1e6:.6f}")
+        print(f"window_{label(vdd, 'v')}_us = {measured.window_start_s * 1e6:.4f}")
+    print(f"code = {coarse * (design.CODE_MAX + 1) + fine}")
+    print(f"balance_f_mhz = {expected / 1e6:.6f}")
     print(f"sens_pct_per_v = {worst_slope_pct_per_v(points):.4f}")
 
 
 # ----------------------------------------------------------------------------
-# Ripple and stability at the nominal code
+# Ripple and stability at the trim's first code
 # ----------------------------------------------------------------------------
 
-def nominal_run(range_name, header, netlist, workdir, periods_for, **settings):
-    """A run at the nominal code and the corner's supply and temperature, started near lock."""
+def first_code_run(range_name, header, netlist, workdir, periods_for, even=False, **settings):
+    """A run at the trim's first code and the corner's supply and temperature, started near lock.
+
+    With even, the coarse code is rounded down to an even one, where the LSB
+    step register starts.
+    """
     vdd, temp = corner()
-    expected = nominal_frequency(range_name, vdd, temp, header, netlist, workdir)
+    (coarse, fine), _ = trim.first_code(range_name, Path(workdir) / "trim", header, netlist)
+    coarse -= coarse % 2 if even else 0
+    expected = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
+                                coarse=coarse, fine=fine, vdd=vdd, temp=temp, restore_tc=False,
+                                name=f"corner_{range_name.lower()}_{coarse}_{fine}").frequency_hz
     starter = loop.Starter(header, netlist, Path(workdir), range_name)
     return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=periods_for(expected),
-                    range_name=range_name, vdd=vdd, temp=temp, expected_hz=expected,
-                    vin=starter.vin(vdd, temp), **settings)
+                    range_name=range_name, coarse=coarse, fine=fine, vdd=vdd, temp=temp,
+                    expected_hz=expected, vin=starter.vin(vdd, temp), **settings)
 
 
 def ripple(args, header, netlist, workdir):
-    """Worse mean shift of two ripple phases against the clean run, over whole ripple periods."""
-    clean = nominal_run("10M", header, netlist, workdir,
-                        lambda expected: loop.run_periods(NOMINAL_STEP, RIPPLE_WINDOW), name="clean",
-                        window=RIPPLE_WINDOW)
-    phases = {"phase0": 0.0, "phase180": 0.5}
-    runs = [clean] + [loop.Run(**{**clean.__dict__, "name": name, "ripple_pp": design.RIPPLE_PP_V,
-                                  "ripple_phase": phase})
-                      for name, phase in phases.items()]
+    """Worst mean shift over the ripple's alignments to the loop cycle, each over whole ripple periods."""
+    span = RIPPLE_PERIODS / design.RIPPLE_HZ
+    clean = first_code_run("10M", header, netlist, workdir,
+                           lambda expected: loop.run_periods(design.START_ERROR,
+                                                             round(1.1 * span * expected)),
+                           name="clean")
+    alignments = {f"align{round(share * 100)}": share * design.RIPPLE_HZ / clean.expected_hz
+                  for share in RIPPLE_ALIGNMENTS}
+    runs = [clean] + [replace(clean, name=name, ripple_pp=design.RIPPLE_PP_V, ripple_phase=phase)
+                      for name, phase in alignments.items()]
     traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist)
                                 for run in runs])
     time, signals, _ = traces[0]
-    reference = meter.measure(time, signals["v(clk_out)"], clean.vdd, RIPPLE_WINDOW)
+    settled = meter.measure(time, signals["v(clk_out)"], clean.vdd)
+    start, end = settled.window_start_s, settled.window_start_s + span
+    reference = meter.mean_frequency_by_time(time, signals["v(clk_out)"], clean.vdd, start, end)
     shifts = []
-    for name, (time, signals, _) in zip(phases, traces[1:]):
-        rippled = meter.measure_from(time, signals["v(clk_out)"], clean.vdd,
-                                     reference.window_start_s, RIPPLE_WINDOW)
-        shift = (rippled.frequency_hz / reference.frequency_hz - 1) * 100
+    for name, (time, signals, _) in zip(alignments, traces[1:]):
+        rippled = meter.mean_frequency_by_time(time, signals["v(clk_out)"], clean.vdd, start, end)
+        shift = (rippled / reference - 1) * 100
         shifts.append(shift)
         print(f"signed_shift_{name}_pct = {shift:.4f}")
-    print(f"f_clean_mhz = {reference.frequency_hz / 1e6:.6f}")
+    print(f"f_clean_mhz = {reference / 1e6:.6f}")
+    print(f"code = {clean.coarse * (design.CODE_MAX + 1) + clean.fine}")
     print(f"shift_pct = {worst_error_pct(shifts):.4f}")
 
 
-def step_response(edges, step_at, span=meter.SETTLE_SPAN, tail=16, drift_share=STEP_DRIFT_SHARE):
+def step_response(edges, step_at, span=STEP_SPAN, tail=16, drift_share=STEP_DRIFT_SHARE):
     """Levels before and after a step at step_at, the overshoot in % of the step, and the periods after.
 
     The loop counts as settled before the step when its last two span-period
@@ -269,10 +259,10 @@ def stability(args, header, netlist, workdir):
     """Overshoot after a coarse LSB step (about 1%, twenty times the ripple) on both ranges."""
     runs = []
     for range_name in ("10M", "2M5"):
-        settle = loop.settle_periods(NOMINAL_STEP) + 2 * meter.SETTLE_SPAN
-        runs.append(nominal_run(range_name, header, netlist, workdir,
-                                lambda expected, settle=settle: settle + STEP_TAIL_PERIODS,
-                                name=f"stability_{range_name.lower()}"))
+        settle = loop.settle_periods(design.START_ERROR) + 2 * STEP_SPAN
+        runs.append(first_code_run(range_name, header, netlist, workdir,
+                                   lambda expected, settle=settle: settle + STEP_TAIL_PERIODS,
+                                   even=True, name=f"stability_{range_name.lower()}"))
         runs[-1].lsb_toggle_at = settle / runs[-1].expected_hz
     traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist)
                                 for run in runs])
@@ -345,7 +335,7 @@ def main(argv=None):
         header, netlist, workdir = trim.signoff_paths()
         benches[args.bench](args, header, netlist, workdir)
     except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError, vco.VcoError,
-            frontend.BalanceError, NotRun) as error:
+            frontend.BalanceError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -26,14 +26,14 @@ ENABLE_DIP_V   = 1.0e-3
 DIP_READ_EDGES = 10
 
 # Loop run length
-# A run holds the periods to settle from its predicted start error, the
-# meter's two settling spans and its window. The loop's slower pole decays by
-# 0.78 to 0.83 per output period at L of 0.22 to 0.17, and a slower tail of VRS
-# and the plates stretches that to about exp(-DECAY_PER_PERIOD). Even a run started
-# at the locked VCTRL starts about START_ERROR off in ln f, because VIN, VRS
-# and the plates start from the operating point.
-SETTLED_STEP   = 2e-4
-DECAY_PER_PERIOD = 0.17
+# A run holds the periods until the meter's window may open from the run's
+# predicted start error, the window and a margin. The loop's slower pole
+# decays by 0.77 to 0.85 a period (L of 0.18 to 0.15), and the meter reads
+# decays up to 0.95 where the loop's wander of a few 1e-4 meets the tail, so
+# runs are planned at DECAY_PLAN. Even a run started at the locked VCTRL
+# starts about START_ERROR off in ln f, because VIN, VRS and the plates start
+# from the operating point.
+DECAY_PLAN     = 0.88
 START_ERROR    = 0.006
 RUN_MARGIN_PERIODS = 4
 CONTINUATIONS  = 1
@@ -45,6 +45,9 @@ ENABLE_AT_S    = 0.2e-9
 EDGE_S         = 0.2e-9
 SUPPLY_OHMS    = 1.0
 CLK_OUT_LOAD_F = 20e-15
+
+# Supply steps of the supply testbench
+SUPPLY_RAMP_S  = 100e-9
 
 # Supply ripple
 RIPPLE_PP_V    = 0.1

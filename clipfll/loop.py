@@ -44,6 +44,7 @@ class Run:
     ripple_pp: float = 0.0
     ripple_hz: float = design.RIPPLE_HZ
     ripple_phase: float = 0.0
+    supply_steps: tuple = ()
     lsb_toggle_at: float = 0.0
     name: str = "loop"
     expected_hz: float | None = None
@@ -62,9 +63,8 @@ class Result:
 
 
 def settle_periods(step):
-    """Output periods for a start |step| off in ln f to settle, and for the meter to see it."""
-    settle = math.log(max(abs(step), design.SETTLED_STEP) / design.SETTLED_STEP) / design.DECAY_PER_PERIOD
-    return int(math.ceil(settle)) + 2 * meter.SETTLE_SPAN
+    """Output periods for a start |step| off in ln f until the meter's window may open."""
+    return meter.opening_periods(step, design.DECAY_PLAN)
 
 
 def run_periods(step, window=meter.WINDOW):
@@ -90,7 +90,18 @@ def tc_netlist(netlist, workdir):
 
 
 def supply_source(run):
-    """VDD at the run's level, or a square ripple around it that starts low and rises at ripple_delay."""
+    """VDD at the run's level, stepped to each (time, level) of supply_steps, or a square ripple around it.
+
+    The ripple starts low and rises at ripple_delay.
+    """
+    if run.supply_steps and run.ripple_pp:
+        raise LoopError(f"{run.name}: a run either steps or ripples its supply")
+    if run.supply_steps:
+        points, level = ["0 {vsupply}"], "{vsupply}"
+        for at, vdd in run.supply_steps:
+            points += [f"{at:.6g} {level}", f"{at + design.SUPPLY_RAMP_S:.6g} {vdd:g}"]
+            level = f"{vdd:g}"
+        return [f"Vsupply supply_pin 0 pwl({' '.join(points)})"]
     if not run.ripple_pp:
         return ["Vsupply supply_pin 0 {vsupply}"]
     return [f".param ripple_edge = {design.RIPPLE_EDGE_S:g}",
@@ -108,7 +119,7 @@ def lsb_driver(run):
     it starts from an even code.
     """
     if not run.lsb_toggle_at:
-        return ["Vtc0 tc0_source 0 {pin(bit(coarse, 0))}",
+        return ["Etc0 tc0_source 0 supply_pin 0 {bit(coarse, 0)}",
                 "Rtc0 tc0_source tc0 {trim_ohms}"]
     if run.coarse % 2:
         raise LoopError(f"{run.name}: the LSB step register clears to an even code, not {run.coarse}")
@@ -138,7 +149,7 @@ def deck(run, header, netlist):
               f".include {HARNESS}",
               *supply_source(run),
               "Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)",
-              "Vrange_n range_n 0 {pin_n(range_2m5)}",
+              "Erange_n range_n 0 supply_pin 0 {1 - range_2m5}",
               *lsb_driver(run),
               f".include {TOP}",
               f".include {PHASE_GEN}",
@@ -204,7 +215,7 @@ def simulate(run, workdir, header, netlist, restore_tc=False):
             last_hz = 1.0 / float(np.diff(edges[-9:]).mean()) if len(edges) > 9 else None
             dip = start_dip(run, time, traces["v(xdut.vctrl)"])
             run = replace(run, vctrl=float(traces["v(xdut.vctrl)"][-1]) + dip, name=f"{run.name}_more",
-                          periods=run_periods(design.SETTLED_STEP * 20), expected_hz=last_hz)
+                          periods=run_periods(design.START_ERROR), expected_hz=last_hz)
         except meter.MeterError as error:
             raise LoopError(f"{run.name}: {error}") from None
     current = -meter.window_mean(time, traces["i(vsupply)"], measured)

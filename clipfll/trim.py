@@ -17,11 +17,12 @@ MAX_RUNS = 3
 # Half the largest fine step of the drawn bank
 GOOD_ENOUGH = 6e-4
 
-# Start error of a run, in ln f: the first from the front end's prediction,
-# which lands up to 4% off on both ranges at the slow corner (a run that
-# ends before it settles is continued once from its final state), later
-# ones a share of the predicted code step on top of the usual start error
-FIRST_RUN_STEP = 0.03
+# Front-end balances in the search of the first code
+BALANCE_RUNS = 4
+
+# Start error of a run, in ln f: the first from the front end's balance at
+# its code, which the locked loop meets within about 0.1%, later ones a share
+# of the predicted code step on top of the usual start error
 PREDICTION_SHARE = 0.1
 
 
@@ -77,13 +78,8 @@ def predict(steps, target_hz):
     return c_last + (1 / target_hz - 1 / last.frequency_hz) / slope
 
 
-def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE), runs=MAX_RUNS,
-           short_runs=None, short_within=None):
-    """Search the C0 code in at most runs calls of measure(coarse, fine) -> Hz.
-
-    With short_runs, the search also stops after that many runs once a step
-    lies within short_within of the target (a share, not %).
-    """
+def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE), runs=MAX_RUNS):
+    """Search the C0 code in at most runs calls of measure(coarse, fine) -> Hz."""
     if runs < 1:
         raise TrimError("the search needs at least one run")
     steps = []
@@ -94,9 +90,6 @@ def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE
             raise TrimError(f"code {code} gave no frequency")
         steps.append(Step(code[0], code[1], frequency))
         if abs(frequency / target_hz - 1) < GOOD_ENOUGH:
-            break
-        if short_runs and len(steps) >= short_runs and \
-                min(abs(step.frequency_hz / target_hz - 1) for step in steps) < short_within:
             break
         code = code_for(predict(steps, target_hz), coarse=steps[-1].coarse)
         if any((step.coarse, step.fine) == code for step in steps):
@@ -110,28 +103,40 @@ def error_pct(frequency_hz, target_hz):
 
 
 def first_code(range_name, workdir, header, netlist, restore_tc=False):
-    """Code whose capacitance brings the front end's own balance at 27 C and 1.8 V to the target."""
-    balance = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
-                               vdd=TRIM_VDD, temp=TRIM_TEMP, restore_tc=restore_tc,
-                               name=f"balance_{range_name.lower()}")
-    nominal = capacitance(design.NOMINAL_COARSE, design.NOMINAL_FINE)
-    return code_for(nominal * balance.frequency_hz / design.TARGET_HZ[range_name])
+    """Code whose front end's own balance at 27 C and 1.8 V lies nearest the target, and that balance in Hz.
+
+    The capacitance table comes from the typical corner and misses the
+    drawn steps elsewhere (3.8% off at slow from the nominal code), so the
+    code is searched on the front end alone, which costs a few seconds a
+    balance against minutes for a loop run.
+    """
+    def measure(coarse, fine):
+        balance = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
+                                   coarse=coarse, fine=fine, vdd=TRIM_VDD, temp=TRIM_TEMP,
+                                   restore_tc=restore_tc,
+                                   name=f"balance_{range_name.lower()}_{coarse}_{fine}")
+        return balance.frequency_hz
+
+    best, _ = search(measure, design.TARGET_HZ[range_name], runs=BALANCE_RUNS)
+    return (best.coarse, best.fine), best.frequency_hz
 
 
 def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, starter=None,
-                        runs=MAX_RUNS, short_runs=None, short_within=None):
-    """The trim at 27 C and 1.8 V; returns the best step, all steps, its loop result and the starter."""
+                        runs=MAX_RUNS):
+    """The trim at 27 C and 1.8 V; returns the best step, all steps, its loop result and the starter.
+
+    The search stops at the code within GOOD_ENOUGH of the target, or where
+    the next predicted code was run already.
+    """
     target = design.TARGET_HZ[range_name]
     starter = starter or loop.Starter(header, netlist, Path(workdir), range_name, restore_tc)
+    first, balance_hz = first_code(range_name, workdir, header, netlist, restore_tc)
     results = {}
-    last = {"frequency": None}
+    last = {"frequency": balance_hz, "code": first}
 
     def measure(coarse, fine):
-        if last["frequency"] is None:
-            expected, step = target, FIRST_RUN_STEP
-        else:
-            expected = last["frequency"] * capacitance(*last["code"]) / capacitance(coarse, fine)
-            step = PREDICTION_SHARE * abs(math.log(expected / last["frequency"])) + design.START_ERROR
+        expected = last["frequency"] * capacitance(*last["code"]) / capacitance(coarse, fine)
+        step = PREDICTION_SHARE * abs(math.log(expected / last["frequency"])) + design.START_ERROR
         run = loop.Run(vctrl=starter.start(TRIM_VDD, TRIM_TEMP, expected),
                        periods=loop.run_periods(step), range_name=range_name, coarse=coarse,
                        fine=fine, vdd=TRIM_VDD, temp=TRIM_TEMP, expected_hz=expected,
@@ -142,10 +147,13 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
         last.update(frequency=result.frequency_hz, code=(coarse, fine))
         return result.frequency_hz
 
-    first = first_code(range_name, workdir, header, netlist, restore_tc)
-    best, steps = search(measure, target, first=first, runs=runs, short_runs=short_runs,
-                         short_within=short_within)
+    best, steps = search(measure, target, first=first, runs=runs)
     return best, steps, results[(best.coarse, best.fine)], starter
+
+
+def local_step(coarse, fine):
+    """Share of f that one fine LSB moves at this code, from the capacitance table."""
+    return design.C_FINE_F / capacitance(coarse, fine)
 
 
 def report(steps, target_hz, out):
@@ -186,6 +194,7 @@ def main(argv=None):
     print(f"fine = {best.fine}")
     print(f"f_mhz = {best.frequency_hz / 1e6:.6f}")
     print(f"err_pct = {error_pct(best.frequency_hz, target):.4f}")
+    print(f"fine_lsb_pct = {local_step(best.coarse, best.fine) * 100:.4f}")
     print(f"idd_ua = {result.supply_current_a * 1e6:.3f}")
     return 0
 

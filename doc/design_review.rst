@@ -253,11 +253,13 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        took 88 minutes. The loop gain of 0.15 to 0.22 left a slow pole near 0.8 a period, and the meter waited
        for two eight-period means to agree to 0.01%.
      - major
-     - Open. A CINT of 13.5 pF centred L near 0.25 at tt, but 68-period runs with a bias-bound window failed
-       at slow, where starts from the front end's balance land up to 8.6% off and the locked period wanders
-       by 0.02% (design note "Loop: shorter runs at L near 0.25 failed at slow"). CINT and the runs stay as
-       they were, and the switch stays until the runs are short enough for every row to fit CI.
-     - signoff/pending (loop_cpu_budget, loop_runs_short)
+     - In part. The switch is removed, and every `.ci/run` runs accuracy_2m5 and the mismatch samples. The
+       meter opens its window from a bound on the tail's bias that counts the loop's wander as noise, the
+       trim's first code is searched on the front end so that every run starts near lock, runs are planned
+       at a decay of 0.88 a period (63 periods near lock), and the supply testbench is one stepped run. L is
+       not centred (design note "Loop: shorter runs at L near 0.25 failed at slow"), and CI still takes
+       longer than 80 minutes.
+     - tests/test_meter.py; signoff/pending (loop_cpu_budget, loop_gain_centred, ripple_one_run)
    * - T7
      - The fine span is 0.90 of the coarse step from 31 to 32 and the largest fine step is 0.109% of C0, both
        from the bottom-plate parasitics of the switched nodes.

@@ -63,7 +63,7 @@ def test_worst_error_of_nothing_fails():
 def test_run_length_follows_the_step():
     lengths = [loop.run_periods(step) for step in (0.0, 1e-3, 1e-2, 0.1)]
     assert lengths == sorted(lengths)
-    assert lengths[0] == 2 * meter.SETTLE_SPAN + meter.WINDOW + design.RUN_MARGIN_PERIODS
+    assert lengths[0] == meter.SETTLE_SPAN * meter.SETTLE_PROBES + meter.WINDOW + design.RUN_MARGIN_PERIODS
     assert loop.run_periods(-1e-2) == loop.run_periods(1e-2)
     assert loop.run_periods(1e-2, window=40) == loop.run_periods(1e-2) + 8
 
@@ -89,12 +89,21 @@ def test_supply_source_is_dc_or_a_ripple_pulse():
     assert "Vsupply" in loop.deck(loop.Run(vctrl=0.8, periods=60), "header.spice", "cells.spice")
 
 
+def test_stepped_supply_holds_each_level_until_its_step():
+    run = loop.Run(vctrl=0.8, periods=60, vdd=1.62, supply_steps=((6e-6, 1.8), (12e-6, 1.98)))
+    (line,) = loop.supply_source(run)
+    assert line == ("Vsupply supply_pin 0 pwl(0 {vsupply} 6e-06 {vsupply} 6.1e-06 1.8 "
+                    "1.2e-05 1.8 1.21e-05 1.98)")
+    with pytest.raises(loop.LoopError, match="either"):
+        loop.supply_source(loop.Run(vctrl=0.8, periods=60, ripple_pp=0.1, supply_steps=((6e-6, 1.8),)))
+
+
 def test_lsb_register_only_on_even_codes():
     run = loop.Run(vctrl=0.8, periods=60, coarse=27, lsb_toggle_at=4e-6)
     with pytest.raises(loop.LoopError, match="even"):
         loop.lsb_driver(run)
     static = loop.lsb_driver(loop.Run(vctrl=0.8, periods=60))
-    assert static[0].startswith("Vtc0 tc0_source") and static[1].startswith("Rtc0 tc0_source tc0")
+    assert static[0].startswith("Etc0 tc0_source 0 supply_pin") and static[1].startswith("Rtc0 tc0_source tc0")
     assert any("dfrtn" in line for line in loop.lsb_driver(loop.Run(vctrl=0.8, periods=60,
                                                                       lsb_toggle_at=4e-6)))
 

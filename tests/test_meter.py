@@ -63,19 +63,19 @@ def test_alternating_periods_settle_on_their_mean():
     assert meter.measure(time, value, 1.8).period_s == pytest.approx(100e-9, rel=1e-6)
 
 
-def test_unsettled_window_fails():
+def test_swinging_period_fails():
     periods = 100e-9 * (1 + 2e-3 * np.sin(2 * np.pi * np.arange(80) / 20))
     edges = 10e-9 + np.concatenate([[0], np.cumsum(periods)])
     time, value = clock(edges)
-    with pytest.raises(meter.MeterError, match="never settled"):
+    with pytest.raises(meter.MeterError, match="scatter"):
         meter.measure(time, value, 1.8)
 
 
 def test_late_settling_leaves_short_window():
-    periods = 100e-9 * (1 + 0.05 * 0.8 ** np.arange(60))
+    periods = 100e-9 * (1 + 0.05 * 0.88 ** np.arange(60))
     edges = 10e-9 + np.concatenate([[0], np.cumsum(periods)])
     time, value = clock(edges)
-    with pytest.raises(meter.MeterError, match="window periods"):
+    with pytest.raises(meter.ShortWindow, match="never settled"):
         meter.measure(time, value, 1.8)
 
 
@@ -151,6 +151,135 @@ def test_jittered_settled_clock_is_measured():
     assert result.frequency_hz == pytest.approx(10e6, rel=1e-4)
 
 
-def test_noise_floor_ignores_a_slow_swing():
-    swing = 100e-9 * (1 + 2e-3 * np.sin(2 * np.pi * np.arange(80) / 20))
-    assert meter.noise_floor(swing) < meter.SETTLE_TOLERANCE
+def test_scatter_ignores_a_slow_tail_and_reads_jitter():
+    slow = 100e-9 * (1 + 5e-3 * 0.97 ** np.arange(80))
+    assert meter.scatter(slow) < 5e-5
+    jittered = 100e-9 * (1 + np.random.default_rng(3).normal(0.0, 3e-4, 80))
+    assert meter.scatter(jittered) == pytest.approx(3e-4 / np.sqrt(meter.SETTLE_SPAN), rel=0.6)
+
+
+# ----------------------------------------------------------------------------
+# Window rule
+# ----------------------------------------------------------------------------
+
+def tail(error, decay, count=90, noise=0.0, seed=5):
+    jitter = np.random.default_rng(seed).normal(0.0, noise, count) if noise else 0.0
+    return 100e-9 * (1 + error * decay ** np.arange(count) + jitter)
+
+
+@pytest.mark.parametrize("decay", [0.5, 0.8, 0.9, 0.95])
+def test_bias_factor_matches_a_geometric_tail(decay):
+    periods = tail(1e-3, decay)
+    start = 30
+    bound, read = meter.window_bias(periods, start, floor=0.3, noise=0.0)
+    settled = 100e-9
+    bias = periods[start:start + meter.WINDOW].mean() / settled - 1
+    assert read == pytest.approx(decay, abs=1e-3)
+    assert bound == pytest.approx(bias, rel=1e-3)
+
+
+@pytest.mark.parametrize("decay", [0.75, 0.85, 0.9])
+def test_window_opens_once_the_bias_is_below_tolerance(decay):
+    periods = tail(0.01, decay, noise=1e-4)
+    start, bound, read = meter.settled_window(periods)
+    bias = periods[start:start + meter.WINDOW].mean() / 100e-9 - 1
+    assert bound < meter.SETTLE_TOLERANCE
+    assert abs(bias) < meter.SETTLE_TOLERANCE
+    # Where the window opens later than the probes allow, the tail one period
+    # earlier biases it by more than half the tolerance
+    if start > meter.SETTLE_SPAN * meter.SETTLE_PROBES:
+        earlier = 0.01 * decay ** (start - 1) * meter.tail_gains(decay)[0]
+        assert earlier > 0.5 * meter.SETTLE_TOLERANCE
+
+
+def test_slow_tail_is_refused():
+    # r = 0.97 leaves 2e-4 of bias in every window of the record
+    periods = tail(3e-3, 0.97)
+    with pytest.raises(meter.ShortWindow, match="never settled"):
+        meter.measure(*clock(10e-9 + np.concatenate([[0], np.cumsum(periods)])), 1.8)
+
+
+def test_slow_tail_is_refused_under_jitter():
+    periods = tail(3e-3, 0.97, noise=1e-4)
+    assert meter.settled_window(periods) is None
+
+
+def test_drift_towards_the_window_reads_no_decay():
+    periods = 100e-9 * (1 + 2e-5 * np.arange(90))
+    bound, decay = meter.window_bias(periods, 30, noise=0.0)
+    assert decay == 1.0 and bound == float("inf")
+
+
+def test_probes_that_rise_towards_the_window_read_no_decay():
+    periods = tail(1e-3, 0.8)
+    periods[:18] = 100e-9 * (1 + 1e-3 * np.linspace(0, 1, 18))
+    bound, decay = meter.window_bias(periods, 18, noise=0.0)
+    assert decay == 1.0
+
+
+def test_decay_round_trip():
+    for probe in (0, 1):
+        for decay in (0.3, 0.75, 0.9, 0.99):
+            ratio = meter.probe_ratio(decay, probe)
+            assert meter.decay_from_ratio(ratio, probe) == pytest.approx(decay, abs=1e-6)
+        assert meter.decay_from_ratio(0.9 * meter.ratio_limit(probe), probe) == 1.0
+
+
+def test_opening_periods_grow_with_error_and_decay():
+    assert meter.opening_periods(0.0, 0.88) == meter.SETTLE_SPAN * meter.SETTLE_PROBES
+    assert meter.opening_periods(0.03, 0.88) > meter.opening_periods(0.006, 0.88)
+    assert meter.opening_periods(0.006, 0.9) > meter.opening_periods(0.006, 0.8)
+    assert meter.opening_periods(-0.01, 0.88) == meter.opening_periods(0.01, 0.88)
+
+
+def test_window_bias_needs_room():
+    with pytest.raises(meter.MeterError, match="needs"):
+        meter.window_bias(tail(1e-3, 0.8, count=40), 10)
+
+
+# ----------------------------------------------------------------------------
+# Segments and means by time
+# ----------------------------------------------------------------------------
+
+def test_segments_of_a_stepped_record_are_measured_alone():
+    first = 100e-9 * (1 + 3e-3 * 0.8 ** np.arange(70))
+    second = 99e-9 * (1 - 4e-3 * 0.8 ** np.arange(70))
+    edges = 10e-9 + np.concatenate([[0], np.cumsum(np.concatenate([first, second]))])
+    time, value = clock(edges)
+    step = edges[70]
+    early = meter.measure_between(time, value, 1.8, 0.0, step)
+    late = meter.measure_between(time, value, 1.8, step, edges[-2])
+    assert early.period_s == pytest.approx(100e-9, rel=1e-4)
+    assert late.period_s == pytest.approx(99e-9, rel=1e-4)
+    assert late.window_start_s > step
+
+
+def test_short_segment_fails():
+    edges = regular(100e-9, 120)
+    time, value = clock(edges)
+    with pytest.raises(meter.ShortWindow, match="rising edges"):
+        meter.measure_between(time, value, 1.8, edges[10], edges[50])
+    with pytest.raises(meter.MeterError, match="past the record"):
+        meter.measure_between(time, value, 1.8, edges[10], time[-1] + 1e-6)
+
+
+def test_mean_by_time_over_whole_ripple_periods():
+    # Periods alternate within each group of ten, as under a 1 MHz ripple near 10 MHz
+    pattern = 100e-9 * (1 + 0.01 * np.where(np.arange(10) < 5, 1, -1))
+    edges = 10e-9 + np.concatenate([[0], np.cumsum(np.tile(pattern, 8))])
+    time, value = clock(edges)
+    crossing = 0.1e-9
+    frequency = meter.mean_frequency_by_time(time, value, 1.8, edges[10] + crossing,
+                                             edges[50] + crossing)
+    assert frequency == pytest.approx(10e6, rel=1e-9)
+    half = meter.mean_frequency_by_time(time, value, 1.8, edges[10] + crossing, edges[15] + crossing)
+    assert half == pytest.approx(1 / 101e-9, rel=1e-9)
+
+
+def test_mean_by_time_outside_the_edges_fails():
+    edges = regular(100e-9, 30)
+    time, value = clock(edges)
+    with pytest.raises(meter.MeterError, match="reaches past"):
+        meter.mean_frequency_by_time(time, value, 1.8, 0.0, edges[5])
+    with pytest.raises(meter.MeterError, match="empty"):
+        meter.mean_frequency_by_time(time, value, 1.8, edges[5], edges[5])

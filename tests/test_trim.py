@@ -2,6 +2,8 @@
 # test_trim.py    Trim search on a synthetic front end
 # ----------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import pytest
 
 import numpy as np
@@ -50,13 +52,24 @@ def test_search_stops_when_close():
     assert len(calls) == 1
 
 
-@pytest.mark.parametrize("second, runs", [(10.02e6, 2), (10.04e6, 3)])
-def test_short_search_takes_a_third_run_only_when_the_second_is_far(second, runs):
-    frequencies = iter([10.4e6, second, 10.001e6])
+@pytest.mark.parametrize("second, runs", [(10.0005e6, 2), (10.01e6, 3)])
+def test_search_runs_until_half_a_fine_step(second, runs):
+    frequencies = iter([10.4e6, second, 10.0001e6])
     calls = []
-    trim.search(lambda coarse, fine: calls.append(1) or next(frequencies), 10e6, runs=3,
-                short_runs=2, short_within=2.5e-3)
+    trim.search(lambda coarse, fine: calls.append(1) or next(frequencies), 10e6, runs=3)
     assert len(calls) == runs
+
+
+def test_first_code_searches_the_front_end(monkeypatch, tmp_path):
+    # Balance 3.8% off the table's 1/C at the nominal code, as at slow
+    def fake_balance(header, netlist, workdir, *, coarse, fine, **options):
+        c_true = trim.capacitance(coarse, fine) * 1.038 + 2e-15
+        return SimpleNamespace(frequency_hz=10e6 * trim.capacitance(26, 32) / c_true)
+
+    monkeypatch.setattr(trim.frontend, "balance", fake_balance)
+    code, balance_hz = trim.first_code("10M", tmp_path, "header", "cells")
+    assert code != (26, 32)
+    assert abs(balance_hz / 10e6 - 1) < trim.GOOD_ENOUGH
 
 
 def test_search_keeps_the_coarse_code_within_fine_reach():

@@ -27,6 +27,10 @@ continuation at -40 C restarted 10% off. The locked period also wanders by about
 bound refused windows that were settled (the -40 C run was within 0.02% from its tenth period on). The supply
 run of the same tree refused its 1.62 V segment for the same reason.
 
-Fix, not yet made. Start each temperature run from the balance corrected by the loop's measured offset at the
-trimmed code, read the wander as noise in the window rule, and only then shorten the runs and centre L. Until then
-CINT stays at eighteen units and the runs keep their length; the work stands in signoff/pending.
+Fix, in part. CINT stays at eighteen units, so L stays near 0.15 to 0.22 and is not centred. The window rule now
+counts the wander as noise: it reads the scatter of six-period means about a line over the record's second half,
+and takes probes within twice that scatter at the scatter's size (clip-fll, section 4.1 "Frequency meter"). Every run starts near lock,
+because the trim's first code is searched on the front end, which the loop follows within about 0.05% (design note
+"Trim: the first code from the capacitance table started the slow runs 3.8% off"), and runs are planned at a decay
+of 0.88 a period, 63 periods from a start 0.6% off against 72 to 83 before. The supply testbench is one run at the
+first code with the supply stepped, and ripple and stability run at that code too.
