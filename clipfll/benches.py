@@ -24,7 +24,7 @@ SUPPLY_STEP_ERROR = 0.03
 # Ripple alignments, in output periods between the ripple's rising edge and
 # the run's start
 RIPPLE_ALIGNMENTS = (0.0, 0.25, 0.5, 0.75)
-RIPPLE_PERIODS = 4
+RIPPLE_PERIODS = 2
 
 # Stability run
 STEP_TAIL_PERIODS = 30
@@ -133,7 +133,7 @@ def flat_tc_estimate(range_name, vdd, errors, header, netlist, workdir):
 def supply(args, header, netlist, workdir):
     """Locked frequency at each supply point of one run at the trim's first code, and the worst slope."""
     _, temp = corner()
-    (coarse, fine), expected = trim.first_code("10M", workdir / "trim", header, netlist)
+    (coarse, fine), expected, _ = trim.first_code("10M", workdir / "trim", header, netlist)
     starter = loop.Starter(header, netlist, Path(workdir), "10M")
     lengths = [loop.run_periods(design.START_ERROR)] + \
               [loop.run_periods(SUPPLY_STEP_ERROR)] * (len(SUPPLY_POINTS) - 1)
@@ -169,7 +169,7 @@ def first_code_run(range_name, header, netlist, workdir, periods_for, even=False
     step register starts.
     """
     vdd, temp = corner()
-    (coarse, fine), _ = trim.first_code(range_name, Path(workdir) / "trim", header, netlist)
+    (coarse, fine), _, _ = trim.first_code(range_name, Path(workdir) / "trim", header, netlist)
     coarse -= coarse % 2 if even else 0
     expected = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
                                 coarse=coarse, fine=fine, vdd=vdd, temp=temp, restore_tc=False,

@@ -63,23 +63,38 @@ def code_for(target_f, coarse=None):
     return coarse, min(max(fine, 0), design.CODE_MAX)
 
 
-def predict(steps, target_hz):
-    """Capacitance for target_hz, from f proportional to 1/C (one step) or a line in 1/f (two)."""
+def line_slope(before, last):
+    """Slope of 1/f against the table's capacitance between two steps, or None where C does not change."""
+    c_before, c_last = capacitance(before.coarse, before.fine), capacitance(last.coarse, last.fine)
+    change = 1 / last.frequency_hz - 1 / before.frequency_hz
+    if c_last == c_before or change == 0:
+        return None
+    return change / (c_last - c_before)
+
+
+def predict(steps, target_hz, slope=None):
+    """Capacitance for target_hz, from a line in 1/f through the last two steps.
+
+    With one step, the line has the given slope, or else f goes as 1/C.
+    """
     last = steps[-1]
     c_last = capacitance(last.coarse, last.fine)
     if len(steps) == 1:
+        if slope:
+            return c_last + (1 / target_hz - 1 / last.frequency_hz) / slope
         return c_last * last.frequency_hz / target_hz
-    before = steps[-2]
-    c_before = capacitance(before.coarse, before.fine)
-    slope_den = 1 / last.frequency_hz - 1 / before.frequency_hz
-    if c_last == c_before or slope_den == 0:
+    slope = line_slope(steps[-2], last)
+    if slope is None:
         return c_last * last.frequency_hz / target_hz
-    slope = slope_den / (c_last - c_before)
     return c_last + (1 / target_hz - 1 / last.frequency_hz) / slope
 
 
-def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE), runs=MAX_RUNS):
-    """Search the C0 code in at most runs calls of measure(coarse, fine) -> Hz."""
+def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE), runs=MAX_RUNS,
+           slope=None):
+    """Search the C0 code in at most runs calls of measure(coarse, fine) -> Hz.
+
+    slope, where given, sets the line of the first prediction (see predict).
+    """
     if runs < 1:
         raise TrimError("the search needs at least one run")
     steps = []
@@ -91,7 +106,7 @@ def search(measure, target_hz, first=(design.NOMINAL_COARSE, design.NOMINAL_FINE
         steps.append(Step(code[0], code[1], frequency))
         if abs(frequency / target_hz - 1) < GOOD_ENOUGH:
             break
-        code = code_for(predict(steps, target_hz), coarse=steps[-1].coarse)
+        code = code_for(predict(steps, target_hz, slope), coarse=steps[-1].coarse)
         if any((step.coarse, step.fine) == code for step in steps):
             break
     best = min(steps, key=lambda step: abs(step.frequency_hz / target_hz - 1))
@@ -103,12 +118,14 @@ def error_pct(frequency_hz, target_hz):
 
 
 def first_code(range_name, workdir, header, netlist, restore_tc=False):
-    """Code whose front end's own balance at 27 C and 1.8 V lies nearest the target, and that balance in Hz.
+    """Code whose front end's own balance at 27 C and 1.8 V lies nearest the target, its balance in Hz, and a slope.
 
     The capacitance table comes from the typical corner and misses the
     drawn steps elsewhere (3.8% off at slow from the nominal code), so the
     code is searched on the front end alone, which costs a few seconds a
-    balance against minutes for a loop run.
+    balance against minutes for a loop run. The slope of 1/f against the
+    table's capacitance between the last two balances (None with one) also
+    holds for the loop, which runs a nearly constant share off the balance.
     """
     def measure(coarse, fine):
         balance = frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=range_name,
@@ -117,8 +134,9 @@ def first_code(range_name, workdir, header, netlist, restore_tc=False):
                                    name=f"balance_{range_name.lower()}_{coarse}_{fine}")
         return balance.frequency_hz
 
-    best, _ = search(measure, design.TARGET_HZ[range_name], runs=BALANCE_RUNS)
-    return (best.coarse, best.fine), best.frequency_hz
+    best, steps = search(measure, design.TARGET_HZ[range_name], runs=BALANCE_RUNS)
+    slope = line_slope(steps[-2], steps[-1]) if len(steps) > 1 else None
+    return (best.coarse, best.fine), best.frequency_hz, slope
 
 
 def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, starter=None,
@@ -130,7 +148,7 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
     """
     target = design.TARGET_HZ[range_name]
     starter = starter or loop.Starter(header, netlist, Path(workdir), range_name, restore_tc)
-    first, balance_hz = first_code(range_name, workdir, header, netlist, restore_tc)
+    first, balance_hz, slope = first_code(range_name, workdir, header, netlist, restore_tc)
     results = {}
     last = {"frequency": balance_hz, "code": first}
 
@@ -147,7 +165,7 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
         last.update(frequency=result.frequency_hz, code=(coarse, fine))
         return result.frequency_hz
 
-    best, steps = search(measure, target, first=first, runs=runs)
+    best, steps = search(measure, target, first=first, runs=runs, slope=slope)
     return best, steps, results[(best.coarse, best.fine)], starter
 
 

@@ -67,9 +67,29 @@ def test_first_code_searches_the_front_end(monkeypatch, tmp_path):
         return SimpleNamespace(frequency_hz=10e6 * trim.capacitance(26, 32) / c_true)
 
     monkeypatch.setattr(trim.frontend, "balance", fake_balance)
-    code, balance_hz = trim.first_code("10M", tmp_path, "header", "cells")
+    code, balance_hz, slope = trim.first_code("10M", tmp_path, "header", "cells")
     assert code != (26, 32)
     assert abs(balance_hz / 10e6 - 1) < trim.GOOD_ENOUGH
+    # 1/f against the table's C, as the fake drawn bank gives it
+    assert slope == pytest.approx(1.038 / (10e6 * trim.capacitance(26, 32)), rel=1e-6)
+
+
+def test_slope_from_the_balances_sets_the_first_prediction():
+    # A fine bank 40% weaker than the table, and a loop 0.19% above its balance, as at fast
+    def loop_hz(coarse, fine):
+        c_true = trim.capacitance(54, 46) + 0.6 * (fine - 46) * design.C_FINE_F
+        return 1.0019 * 10e6 * trim.capacitance(54, 46) / c_true
+
+    balance = [trim.Step(54, 36, loop_hz(54, 36) / 1.0019), trim.Step(54, 46, loop_hz(54, 46) / 1.0019)]
+    slope = trim.line_slope(*balance)
+    calls = []
+    best, _ = trim.search(lambda coarse, fine: calls.append(fine) or loop_hz(coarse, fine), 10e6,
+                          first=(54, 46), slope=slope)
+    assert len(calls) == 2
+    assert trim.error_pct(best.frequency_hz, 10e6) < 100 * trim.GOOD_ENOUGH
+    calls.clear()
+    trim.search(lambda coarse, fine: calls.append(fine) or loop_hz(coarse, fine), 10e6, first=(54, 46))
+    assert len(calls) == 3
 
 
 def test_search_keeps_the_coarse_code_within_fine_reach():
