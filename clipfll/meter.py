@@ -114,14 +114,16 @@ def decay_from_ratio(ratio, probe, span=SETTLE_SPAN, window=WINDOW):
     return 0.5 * (low + high)
 
 
-def scatter(periods, span=SETTLE_SPAN):
-    """Relative rms scatter of span-period means about a straight line, over the second half of the record.
+def scatter(periods, span=SETTLE_SPAN, longest=WINDOW):
+    """Relative rms scatter of span-period means about a straight line, over the record's second half.
 
     It holds the period jitter and the loop's slow wander of a few 1e-4,
     which a settled window must count as noise, while the line takes out
-    what is left of a slow tail.
+    what is left of a slow tail. At most the last longest periods are read,
+    because a long record (the lock testbench's) still slews after its
+    first half.
     """
-    tail = np.asarray(periods, dtype=float)[len(periods) // 2:]
+    tail = np.asarray(periods, dtype=float)[-min(len(periods) // 2, longest):]
     count = len(tail) // span
     if count < 3:
         return 0.0

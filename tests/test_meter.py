@@ -154,8 +154,9 @@ def test_jittered_settled_clock_is_measured():
 def test_scatter_ignores_a_slow_tail_and_reads_jitter():
     slow = 100e-9 * (1 + 5e-3 * 0.97 ** np.arange(80))
     assert meter.scatter(slow) < 5e-5
-    jittered = 100e-9 * (1 + np.random.default_rng(3).normal(0.0, 3e-4, 80))
-    assert meter.scatter(jittered) == pytest.approx(3e-4 / np.sqrt(meter.SETTLE_SPAN), rel=0.6)
+    readings = [meter.scatter(100e-9 * (1 + np.random.default_rng(seed).normal(0.0, 3e-4, 80)))
+                for seed in range(40)]
+    assert np.mean(readings) == pytest.approx(3e-4 / np.sqrt(meter.SETTLE_SPAN), rel=0.3)
 
 
 # ----------------------------------------------------------------------------
@@ -283,3 +284,13 @@ def test_mean_by_time_outside_the_edges_fails():
         meter.mean_frequency_by_time(time, value, 1.8, 0.0, edges[5])
     with pytest.raises(meter.MeterError, match="empty"):
         meter.mean_frequency_by_time(time, value, 1.8, edges[5], edges[5])
+
+
+def test_long_lock_record_reads_its_settled_end():
+    # A slew over the first 80 periods, as in the lock testbench, then 60 settled periods
+    slew = 100e-9 * (1 - 0.5 * np.linspace(1, 0, 80, endpoint=False))
+    periods = np.concatenate([slew, tail(0.0, 0.8, count=60, noise=1e-4)])
+    edges = 10e-9 + np.concatenate([[0], np.cumsum(periods)])
+    result = meter.measure(*clock(edges), 1.8)
+    assert result.period_s == pytest.approx(100e-9, rel=1e-4)
+    assert result.window_start_s > edges[80]

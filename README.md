@@ -37,61 +37,50 @@ as the cells' transistors. Both outputs are build files and are not committed.
 
 ## 2. Results
 
-The table below gives every row at the three sign-off corners. Unless marked otherwise, the figures come from one
-`.ci/run` of commit 1631f2d on a clean clone with an empty HOME (88 minutes, with one 2.5 MHz accuracy chain
-running beside it outside CI), which ran the loop rows with the front end from its extracted layout (labelled
-extracted core) and the other blocks from their schematics, on transistors in ngspice 45. The front-end row comes
-from `signoff run signoff/fll_frontend.toml` in the same run (SIGNOFF PASS), on the extracted netlist. Rows marked
-(a) come from `CLIPFLL_FULL=1 signoff sim signoff/clip_fll.toml accuracy_2m5 ...` outside CI, and (b) marks the
-runs of `signoff sim signoff/clip_fll.toml supply --corner slow` and `CLIPFLL_FULL=1 signoff sim
-signoff/clip_fll.toml accuracy_10m --corner tt --samples 5` outside CI, as the text below says.
+The table below gives every row at the three sign-off corners. The figures come from one `.ci/run` of commit
+8bde987 on a clean clone with an empty HOME, which ran the loop rows with the front end from its extracted layout
+(labelled extracted core) and the other blocks from their schematics, on transistors in ngspice 45. That run did
+not end within the time of this work: it was read after 93 minutes, when the rows below had finished and the
+five mismatch samples, accuracy_2m5 at tt and fast and stability at fast were still running. Its lock testbench
+failed at tt and fast, because the meter of that commit read the record's scatter over the second half of an
+11 us lock transient; the lock figures below come from the post-processing of the fixed meter (commit after
+8bde987) on that run's own raw files. The front-end row comes from the `.ci/run` of commit 1631f2d.
 
 | row                  | limit               | tt                    | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
 |----------------------|---------------------|-----------------------|--------------------------|--------------------------|
-| typ_10m              | 9.5 to 10.5 MHz     | 9.952 MHz             |                          |                          |
+| typ_10m              | 9.5 to 10.5 MHz     | 9.953 MHz             |                          |                          |
 | typ_2m5              | 2.375 to 2.625 MHz  | 2.503 MHz             |                          |                          |
-| supply_current       | at most 90 uA       | 48.2 uA               |                          |                          |
-| trim_10m             | at most 0.1%        | 0.026%                |                          |                          |
-| lock_range           | 7.0 to 14.5 MHz     | 9.952 MHz             | 7.937 MHz                | 12.591 MHz               |
-| lock_time            | at most 15 us       | 4.19 us               | 4.00 us                  | 4.35 us                  |
-| accuracy_10m         | at most 1.0%        | 0.213% (-0.21%, -0.04%, +0.02%) | 0.265% (-0.27%, -0.09%, +0.21%) | 0.152% (+0.05%, +0.14%, -0.15%) |
-| accuracy_10m, flat TC estimate | none       | 4.22%                 | 4.20%                    | 4.20%                    |
-| accuracy_10m_stretch | at most 0.5%        | 0.213%                | 0.265%                   | 0.152%                   |
-| accuracy_2m5 (a)     | at most 1.2%        | 0.130% (-0.03%, +0.01%, -0.13%) | 0.311% (-0.24%, -0.31%, -0.04%) | 0.168% (+0.08%, +0.09%, -0.17%) |
-| accuracy_10m_mismatch (b) | at most 1.0%   | 0.213% (five samples) |                          |                          |
-| supply_sensitivity   | at most 0.4 %/V     | 0.626 %/V (not met)   | no figure (b)            | 0.442 %/V (not met)      |
-| supply_ripple        | at most 0.3%        | 0.013%                | 0.272%                   | 0.058%                   |
-| loop_stability_10m   | overshoot at most 20% | 2.22% (L 0.18)      | 1.34% (L 0.20)           | 4.37% (L 0.15)           |
-| loop_stability_2m5   | overshoot at most 20% | 1.08% (L 0.22)      | 1.07% (L 0.20)           | 2.86% (L 0.16)           |
+| supply_current       | at most 90 uA       | 48.3 uA               |                          |                          |
+| trim_10m             | at most 0.1%        | 0.010%                |                          |                          |
+| lock_range           | 7.0 to 14.5 MHz     | 9.953 MHz             | 7.936 MHz                | 12.589 MHz               |
+| lock_time            | at most 15 us       | 4.19 us               | 4.00 us                  | 4.43 us                  |
+| accuracy_10m         | at most 1.0%        | 0.133% (-0.13%, +0.03%, +0.07%) | 0.427% (-0.43%, -0.22%, +0.03%) | 0.228% (-0.04%, +0.04%, -0.23%) |
+| accuracy_10m, flat TC estimate | none       | 4.18%                 | 4.37%                    | 4.27%                    |
+| accuracy_10m_stretch | at most 0.5%        | 0.133%                | 0.427%                   | 0.228%                   |
+| accuracy_2m5         | at most 1.2%        | not run in CI         | 0.279% (-0.21%, -0.28%, -0.01%) (a) | not run in CI  |
+| accuracy_10m_mismatch | at most 1.0%       | not run in CI         |                          |                          |
+| supply_sensitivity   | at most 0.4 %/V     | 0.549 %/V (not met)   | 1.371 %/V (not met)      | 0.416 %/V (not met)      |
+| supply_ripple        | at most 0.3%        | 0.247%                | 0.526% (not met)         | 0.338% (not met)         |
+| loop_stability_10m   | overshoot at most 20% | 1.65% (L 0.17)      | 3.13% (L 0.15)           | no figure                |
+| loop_stability_2m5   | overshoot at most 20% | 0.82% (L 0.19)      | 5.25% (L 0.15)           | no figure                |
 | frontend_drift_10m   | at most 1.0%        | 0.204%                | 0.078%                   | 0.376%                   |
 
 Every figure is on the extracted core except frontend_drift_10m, which is the extracted front end alone. The
-accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and 1.8 V.
-The flat TC estimate is what the same trimmed part would read with the kit's res_xhigh_po, which ngspice runs flat
-in temperature (section 3); it is carried over from the front end's balance and is no loop run. The accuracy
-testbenches stop their trim after two loop runs where the second lands within 0.25%, and take a third where it
-does not (at slow, design note "Trim: two runs left 0.6% to 0.8% at the slow corner"), so their 27 C reading
-carries the trim's residue.
+accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and 1.8 V,
+at the corner's supply. The flat TC estimate is what the same trimmed part would read with the kit's res_xhigh_po,
+which ngspice runs flat in temperature (section 3); it is carried over from the front end's balance and is no
+loop run. The trims of the accuracy testbenches ended within 0.033% of 10 MHz in one or two loop runs (trim
+residues +0.032%, +0.002% and +0.027% at tt, slow and fast). The loop and stability figures are from the trim's
+first code, near 10 MHz at every corner, where the ripple now meets the same point of the loop's cycle (design
+note "Loop: read near 10 MHz at four alignments, the ripple row misses at slow and fast"). (a) ran in that
+`.ci/run` with accuracy_2m5 still in CI; the landed commit runs accuracy_2m5 and the mismatch samples only under
+`make corners` (section 4). The mismatch samples last ran at commit 163fba6, where they read 0.213% at worst.
 
-The 2.5 MHz rows (a) ran with the circuits of commit 1631f2d: tt and fast in one run of all three corners before
-that commit's trim change, whose trims landed within 0.25% in two runs and so take the same path now; slow in a run
-of the commit itself, beside the CI run. The supply testbench at slow did not finish within its time in the CI run
-(section 7); a run of commit 163fba6, which keeps two trim runs, was started beside the mismatch samples and stopped
-for time in its supply runs, before it gave a figure, so the row has no figure at slow at joint 51. The mismatch samples
-ran at commit 163fba6 (59 minutes, 43 of them beside that supply run): they read 0.213%, 0.175%, 0.157%, 0.154% and
-0.171%, and the nominal part beside them 0.213% as in CI.
-
-The loop testbenches now feed the static trim pins through 2 kohm from a source (section 6). In the `.ci/run` of
-commit 5fac2f7 on a clean clone with an empty HOME, on the extracted core, the rows that had finished when this
-text was written read: typ_10m 9.952 MHz, typ_2m5 2.503 MHz and supply_current 48.3 uA at tt; trim_10m 0.038% at
-tt; lock_range 9.951, 7.937 and 12.588 MHz and lock_time 4.19, 4.00 and 4.43 us at tt, slow and fast. The other
-rows of that run are not given here.
-
-The supply row is not met. The front end alone gives 0.35 to 0.42 %/V in the lower half of the supply range at
-every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow (design note "Loop:
-where the supply sensitivity comes from"). Every row that is not met, and every part not built, is listed with its
-reason in signoff/pending. The rows model_agreement, logic_bench, logic_reset and the flow rows have no testbench
-yet, and the stretch row period_jitter no estimate.
+The supply and ripple rows are not met. The front end alone gives 0.35 to 0.42 %/V in the lower half of the supply
+range at every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow (design
+note "Loop: where the supply sensitivity comes from"). Every row that is not met, and every part not built, is
+listed with its reason in signoff/pending. The rows model_agreement, logic_bench, logic_reset and the flow rows
+have no testbench yet, and the stretch row period_jitter no estimate.
 
 ## 3. Temperature behaviour of res_xhigh_po in ngspice
 
@@ -142,8 +131,10 @@ the run from the predicted start error, as described in section 6.
 | lock         | deck    | from EN with VCTRL at ground                                    |
 | frontend_drift | command | front end alone, balance period at -40 C, 27 C and 125 C      |
 
-The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt, and every
-`.ci/run` runs it and accuracy_2m5 at every corner.
+The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. With those
+samples and accuracy_2m5 in it, the `.ci/run` of commit 8bde987 ran past CI's 120 minutes, because signoff starts
+the samples after every other job and each is a chain of loop runs. They therefore run only when CLIPFLL_FULL is
+set, as `make corners` sets it; in CI they exit with that reason, and their rows stand in signoff/pending.
 
 ### 4.1 Frequency meter
 
@@ -199,7 +190,7 @@ with:
     make test
 
 `make trim RANGE=10M` (or `RANGE=2M5`) runs the production trim search, `make corners` runs every row at tt, slow
-and fast with the mismatch samples, as CI does, `make findings` runs the block testbenches of the design review at the three
+and fast with the mismatch samples, `make findings` runs the block testbenches of the design review at the three
 corners, `make core` draws and signs off the front end, and `make signoff` runs `signoff run` on every
 configuration. `make model` and `make datasheet` are not built yet and say so.
 
@@ -235,6 +226,8 @@ in which up to ten ngspice runs of CI and two or three of a 2.5 MHz accuracy cha
 | frontend_drift | three balances side by side                         | about 1 min              |
 
 The whole `.ci/run` of that commit took 88 minutes. Since then every run starts near lock from the trim's first
-code, runs are planned from the meter's window rule, the supply testbench is one stepped run, and accuracy_2m5 and
-the mismatch samples run in every `.ci/run`. CI aims at 30 minutes, and the loop rows cannot meet that on
-transistors, so the aim stays in signoff/pending with the measured time.
+code, runs are planned from the meter's window rule, and the supply testbench is one stepped run. In the `.ci/run`
+of commit 8bde987, with accuracy_2m5 and the mismatch samples in it, the jobs other than the samples had used
+about 37,000 s of CPU after 84 minutes (accuracy_2m5 8,300 s, accuracy_10m at the three corners 7,600 s, ripple
+7,100 s, supply 5,000 s, lock 2,800 s), and the samples started only then. CI aims at 30 minutes, and the loop
+rows cannot meet that on transistors, so the aim stays in signoff/pending with the measured time.
