@@ -253,12 +253,12 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        took 88 minutes. The loop gain of 0.15 to 0.22 left a slow pole near 0.8 a period, and the meter waited
        for two eight-period means to agree to 0.01%.
      - major
-     - In part. The switch is removed, and every `.ci/run` runs accuracy_2m5 and the mismatch samples. The
-       meter opens its window from a bound on the tail's bias that counts the loop's wander as noise, the
-       trim's first code is searched on the front end so that every run starts near lock, runs are planned
-       at a decay of 0.88 a period (63 periods near lock), and the supply testbench is one stepped run. L is
-       not centred (design note "Loop: shorter runs at L near 0.25 failed at slow"), and CI still takes
-       longer than 80 minutes.
+     - In part. The meter opens its window from a bound on the tail's bias that counts the loop's wander as
+       noise, the trim's first code is searched on the front end so that every run starts near lock, runs
+       are planned at a decay of 0.88 a period (63 periods near lock), and the supply testbench is one
+       stepped run. With accuracy_2m5 and the mismatch samples in it, the `.ci/run` of commit 8bde987 still
+       ran past 120 minutes, so the switch stays. L is not centred (design note "Loop: shorter runs at L
+       near 0.25 failed at slow").
      - tests/test_meter.py; signoff/pending (loop_cpu_budget, loop_gain_centred, ripple_one_run)
    * - T7
      - The fine span is 0.90 of the coarse step from 31 to 32 and the largest fine step is 0.109% of C0, both

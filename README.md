@@ -43,8 +43,8 @@ The table below gives every row at the three sign-off corners. The figures come 
 not end within the time of this work: it was read after 93 minutes, when the rows below had finished and the
 five mismatch samples, accuracy_2m5 at tt and fast and stability at fast were still running. Its lock testbench
 failed at tt and fast, because the meter of that commit read the record's scatter over the second half of an
-11 us lock transient; the lock figures below come from the post-processing of the fixed meter (commit after
-8bde987) on that run's own raw files. The front-end row comes from the `.ci/run` of commit 1631f2d.
+11 us lock transient; the lock figures below come from the post-processing of the fixed meter (commit 98edee6)
+on that run's own raw files. The front-end row comes from the `.ci/run` of commit 1631f2d.
 
 | row                  | limit               | tt                    | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
 |----------------------|---------------------|-----------------------|--------------------------|--------------------------|
