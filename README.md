@@ -40,8 +40,8 @@ as the cells' transistors. Both outputs are build files and are not committed.
 The table below gives every row at the three sign-off corners. The figures come from one `.ci/run` of commit
 8bde987 on a clean clone with an empty HOME, which ran the loop rows with the front end from its extracted layout
 (labelled extracted core) and the other blocks from their schematics, on transistors in ngspice 45. That run did
-not end within the time of this work: it was read after 93 minutes, when the rows below had finished and the
-five mismatch samples, accuracy_2m5 at tt and fast and stability at fast were still running. Its lock testbench
+not end within the time of this work: it was read after 98 minutes, when the rows below had finished and the
+five mismatch samples and accuracy_2m5 at tt and fast were still running. Its lock testbench
 failed at tt and fast, because the meter of that commit read the record's scatter over the second half of an
 11 us lock transient; the lock figures below come from the post-processing of the fixed meter (commit 98edee6)
 on that run's own raw files. The front-end row comes from the `.ci/run` of commit 1631f2d.
@@ -61,8 +61,8 @@ on that run's own raw files. The front-end row comes from the `.ci/run` of commi
 | accuracy_10m_mismatch | at most 1.0%       | not run in CI         |                          |                          |
 | supply_sensitivity   | at most 0.4 %/V     | 0.549 %/V (not met)   | 1.371 %/V (not met)      | 0.416 %/V (not met)      |
 | supply_ripple        | at most 0.3%        | 0.247%                | 0.526% (not met)         | 0.338% (not met)         |
-| loop_stability_10m   | overshoot at most 20% | 1.65% (L 0.17)      | 3.13% (L 0.15)           | no figure                |
-| loop_stability_2m5   | overshoot at most 20% | 0.82% (L 0.19)      | 5.25% (L 0.15)           | no figure                |
+| loop_stability_10m   | overshoot at most 20% | 1.65% (L 0.17)      | 3.13% (L 0.15)           | 3.09% (L 0.27)           |
+| loop_stability_2m5   | overshoot at most 20% | 0.82% (L 0.19)      | 5.25% (L 0.15)           | 0.96% (L 0.26)           |
 | frontend_drift_10m   | at most 1.0%        | 0.204%                | 0.078%                   | 0.376%                   |
 
 Every figure is on the extracted core except frontend_drift_10m, which is the extracted front end alone. The
