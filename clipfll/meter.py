@@ -188,12 +188,6 @@ def settled_window(periods, span=SETTLE_SPAN, probes=SETTLE_PROBES, window=WINDO
     return None
 
 
-def settled_index(periods, span=SETTLE_SPAN, tolerance=SETTLE_TOLERANCE):
-    """First period index at which a window opens, or None."""
-    found = settled_window(periods, span=span, tolerance=tolerance)
-    return None if found is None else found[0]
-
-
 def opening_periods(error, decay, tolerance=SETTLE_TOLERANCE, share=0.5, span=SETTLE_SPAN,
                     probes=SETTLE_PROBES, window=WINDOW):
     """Periods from a start error (a share of the period) until the window may open at share of the tolerance."""
@@ -253,23 +247,6 @@ def mean_frequency_by_time(time, value, vdd, start_s, end_s):
                          "the first or last rising edge of the record")
     count = np.interp([start_s, end_s], edges, np.arange(len(edges), dtype=float))
     return float((count[1] - count[0]) / (end_s - start_s))
-
-
-def measure_from(time, value, vdd, start_s, window):
-    """Mean frequency of window periods from the first rising edge at or after start_s.
-
-    For runs whose period never settles by itself (a rippled supply), the
-    window opens where a clean run of the same start had settled.
-    """
-    edges = _edges(time, value, vdd)
-    first = int(np.searchsorted(edges, start_s))
-    if first + window >= len(edges):
-        raise MeterError(f"{len(edges) - first - 1} periods after {start_s * 1e6:.3f} us, "
-                         f"{window} are needed")
-    chosen = np.diff(edges[first:first + window + 1])
-    period = float(chosen.mean())
-    return Measurement(1.0 / period, period, float(edges[first]), float(edges[first + window]),
-                       edges, chosen)
 
 
 def window_mean(time, values, measurement):

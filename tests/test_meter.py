@@ -126,22 +126,6 @@ def test_window_mean():
     assert meter.window_mean(time, current, result) == pytest.approx(2.0, rel=1e-3)
 
 
-def test_measure_from_fixed_start():
-    periods = np.where(np.arange(80) % 2 == 0, 99e-9, 101e-9)
-    edges = 10e-9 + np.concatenate([[0], np.cumsum(periods)])
-    time, value = clock(edges)
-    result = meter.measure_from(time, value, 1.8, edges[10], 40)
-    assert result.period_s == pytest.approx(100e-9, rel=1e-6)
-    assert result.window_start_s == pytest.approx(edges[10] + 0.1e-9)
-
-
-def test_measure_from_too_late_fails():
-    edges = regular(100e-9, 30)
-    time, value = clock(edges)
-    with pytest.raises(meter.MeterError, match="are needed"):
-        meter.measure_from(time, value, 1.8, edges[5], 40)
-
-
 def test_jittered_settled_clock_is_measured():
     jitter = np.random.default_rng(7).normal(0.0, 2e-4, 80)
     periods = 100e-9 * (1 + jitter)
