@@ -49,6 +49,7 @@ class Run:
     name: str = "loop"
     expected_hz: float | None = None
     vin: float | None = None
+    ibias: float | None = None
 
 
 @dataclass
@@ -62,14 +63,14 @@ class Result:
     raw_path: Path
 
 
-def settle_periods(step):
+def settle_periods(step, decay=design.DECAY_PLAN):
     """Output periods for a start |step| off in ln f until the meter's window may open."""
-    return meter.opening_periods(step, design.DECAY_PLAN)
+    return meter.opening_periods(step, decay)
 
 
-def run_periods(step, window=meter.WINDOW):
+def run_periods(step, window=meter.WINDOW, decay=design.DECAY_PLAN):
     """Output periods for a run whose start is |step| off in ln f: settling, the test spans and the window."""
-    return settle_periods(step) + window + design.RUN_MARGIN_PERIODS
+    return settle_periods(step, decay) + window + design.RUN_MARGIN_PERIODS
 
 
 def tc_netlist(netlist, workdir):
@@ -153,7 +154,8 @@ def deck(run, header, netlist):
               *lsb_driver(run),
               f".include {TOP}",
               f".include {PHASE_GEN}",
-              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vin:.5f} v(xdut.xvco.ring1)=0",
+              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vin:.5f} v(xdut.xvco.ring1)=0"
+              + (f" v(xdut.ibias)={run.ibias:.5f}" if run.ibias is not None else ""),
               ".control",
               "set num_threads=1",
               f"save {saves}",
@@ -180,6 +182,8 @@ def trace(run, workdir, header, netlist, restore_tc=False):
 
 
 def _run_once(run, workdir, header, cells):
+    if run.ibias is None:
+        run = replace(run, ibias=tail_bias(header, cells, workdir, run))
     try:
         raw_path, _ = ngspice.run(deck(run, Path(header).resolve(), cells.resolve()), workdir, run.name)
     except ngspice.NgspiceError as error:
@@ -289,6 +293,48 @@ class Starter:
         self.offset = result.vctrl_final - self.block_vctrl(run.vdd, run.temp, result.frequency_hz)
         self.dip = result.start_dip
         return self.offset
+
+
+def tail_bias(header, netlist, workdir, run):
+    """The OTA's IBIAS with EN high and VCTRL held at the run's start, from an operating point.
+
+    The replica tail is off while EN is low, so without this start the tail
+    would charge for some 200 ns after EN rises and drag the held inputs down
+    through the input pairs' gate capacitance.
+    """
+    temp = run.temp if run.temp is not None else 27.0
+    name = f"tail_bias_{run.name}"
+    pins = ["vdd", "0", "vin", "vin", "vctrl", "ibias", "vdd", "0", "range", "range_b"]
+    text = "\n".join([f"fll_integrator tail bias {name}",
+                      f".include {Path(header).resolve()}",
+                      f".temp {temp:g}",
+                      f".include {Path(netlist).resolve()}",
+                      f"Vsupply vdd 0 {run.vdd:g}",
+                      f"Vin vin 0 {design.DIVIDER_RATIO * run.vdd:g}",
+                      f"Vctrl vctrl 0 {run.vctrl:.5f}",
+                      f"Vrange range 0 {run.vdd * (run.range_name == '2M5'):g}",
+                      f"Vrange_b range_b 0 {run.vdd * (run.range_name != '2M5'):g}",
+                      f"Xintegrator {' '.join(pins)} fll_integrator",
+                      "Xbias vdd 0 ibias fll_bias",
+                      ".control",
+                      "set num_threads=1",
+                      "op",
+                      "print v(ibias)",
+                      ".endc",
+                      ".end",
+                      ""])
+    try:
+        ngspice.run(text, workdir, name)
+    except ngspice.NgspiceError as error:
+        raise LoopError(str(error)) from None
+    log = (Path(workdir) / f"{name}.log").read_text(errors="replace")
+    match = re.search(r"v\(ibias\)\s*=\s*(\S+)", log)
+    if not match:
+        raise LoopError(f"ngspice printed no IBIAS; see {Path(workdir) / name}.log")
+    ibias = float(match.group(1))
+    if not 0 < ibias < run.vdd:
+        raise LoopError(f"{Path(workdir) / name}.sp: IBIAS of {ibias:g} V lies outside the supply")
+    return ibias
 
 
 def divider_vr(header, netlist, workdir, vdd, temp, restore_tc=False):

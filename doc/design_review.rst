@@ -227,19 +227,21 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        fast, and the two ripple phases were five output periods apart, the same alignment with the sign
        flipped.
      - bench
-     - Open. Running supply, ripple and stability at the trim's first code, with four ripple alignments a
-       quarter output period apart, waits for loop runs that start near lock at every corner (design note
-       "Loop: shorter runs at L near 0.25 failed at slow").
+     - Supply, ripple and stability run at the trim's first code, and the ripple testbench reads four
+       alignments a quarter output period apart, each over two whole ripple periods by time (design note
+       "Loop: read near 10 MHz at four alignments, the ripple row misses at slow and fast").
      - supply_ripple, loop_stability_10m and loop_stability_2m5 rows
    * - T4
      - At slow the trimmed loop locks with VCTRL near 0.42 V, where the OTA's held input error rises steeply
        (2.4 mV at 0.40 V, about 0.5%). The fs and sf device corners had never been run.
      - moderate
      - fs and sf at -40 C and 1.62 V join the crossings, with the held input error at the lock point of a
-       part trimmed to 10 MHz on both ranges. At sf it reads 1.16 mV on 10 MHz and 5.06 mV on 2.5 MHz, and
-       at slow 1.81 mV on 2.5 MHz, past 1 mV, so the lock point must rise (wider VCO control and replica
-       units); that change is not made yet and stands in signoff/pending (design note "Integrator: the held
-       input error passes 1 mV at sf, and at slow on 2.5 MHz").
+       part trimmed to 10 MHz on both ranges. It read 1.16 mV on 10 MHz and 5.06 mV on 2.5 MHz at sf, because
+       Vbal followed the resistor-defined tail while the lock point followed the devices. The OTA tail now
+       comes from a replica of a VCO control unit on VCTRL, so the OTA balances at the lock point, and the
+       held error stays within 0.86 mV at every crossing (doc/crossings.md, section 6; design note
+       "Integrator: a tail from fll_bias left Vbal off the lock point and L uncentred"). The lock point is
+       not raised.
      - integrator_balance testbench through tools/crossings.py, supply_sensitivity row at slow
    * - T5
      - The fixed TC tap rests on the kit card's tc1 of res_xhigh_po, a fit that may be 12% off, about 0.5% of
@@ -254,12 +256,12 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        for two eight-period means to agree to 0.01%.
      - major
      - In part. The meter opens its window from a bound on the tail's bias that counts the loop's wander as
-       noise, the trim's first code is searched on the front end so that every run starts near lock, runs
-       are planned at a decay of 0.88 a period (63 periods near lock), and the supply testbench is one
-       stepped run. With accuracy_2m5 and the mismatch samples in it, the `.ci/run` of commit 8bde987 still
-       ran past 120 minutes, so the switch stays. L is not centred (design note "Loop: shorter runs at L
-       near 0.25 failed at slow").
-     - tests/test_meter.py; signoff/pending (loop_cpu_budget, loop_gain_centred, ripple_one_run)
+       noise, the trim's first code is searched on the front end so that every run starts near lock, and the
+       supply testbench is one stepped run. The replica tail and CINT of thirteen units put L between 0.2 and
+       0.3 at every corner and on both ranges, so runs are planned at a decay of 0.8 a period (54 periods
+       near lock). The switch stays until a whole `.ci/run` shows that accuracy_2m5 and the mismatch samples
+       fit its time.
+     - tests/test_meter.py; stability testbench (fitted L); signoff/pending (loop_cpu_budget, ripple_one_run)
    * - T7
      - The fine span is 0.90 of the coarse step from 31 to 32 and the largest fine step is 0.109% of C0, both
        from the bottom-plate parasitics of the switched nodes.

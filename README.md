@@ -25,8 +25,8 @@ The loop is made of four analog blocks and one piece of logic, each in its own f
 | block          | file                          | contents                                                   |
 |----------------|-------------------------------|------------------------------------------------------------|
 | fll_frontend   | circuits/fll_frontend.spice   | reset, R0 legs, C0 banks, divider with TC tap, VR and VC samples; drawn in layout/fll_frontend.tcl |
-| fll_integrator | circuits/fll_integrator.spice | 5T OTA with replica load, CINT, RANGE scaling, EN clamp    |
-| fll_bias       | circuits/fll_bias.spice       | peaking current reference for the OTA tail                 |
+| fll_integrator | circuits/fll_integrator.spice | 5T OTA with replica tail and load, CINT, RANGE scaling, EN clamp |
+| fll_bias       | circuits/fll_bias.spice       | peaking current reference, floor of the OTA tail           |
 | fll_vco        | circuits/fll_vco.spice        | replica control source, starved ring, level shifter        |
 | fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT      |
 | clip_fll       | circuits/clip_fll.spice       | top level                                                  |
@@ -201,7 +201,7 @@ testbench steps keep their kit inverters.
 A loop run starts with VCTRL at the value that the VCO block alone needs for the expected frequency at the run's
 supply and temperature (clipfll/vco.py), plus the offset between the locked loop and the VCO block learnt from the
 run before. Its length is the number of periods after which the meter's window may open from the predicted start
-error at a decay of 0.88 a period, the window and four periods of margin (63 periods from a start 0.6% off). A
+error at a decay of 0.8 a period, the window and four periods of margin (54 periods from a start 0.6% off). A
 run that still ends before its window is continued once from its final state.
 
 ## 7. CPU time
