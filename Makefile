@@ -50,7 +50,8 @@ trim: build
 	signoff sim $(CONFIG) $$bench --corner tt
 
 FINDINGS = $(foreach corner,tt slow fast,$(addsuffix :$(corner),frontend_phases frontend_trim \
-           frontend_leakage integrator_gain integrator_balance integrator_slew vco_tuning vco_supply))
+           frontend_leakage integrator_gain integrator_balance integrator_slew vco_tuning vco_supply \
+           enable_delay)) transitions:tt transitions:slow
 
 findings: build
 	@for item in $(FINDINGS); do \

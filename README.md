@@ -28,7 +28,8 @@ The loop is made of four analog blocks and one piece of logic, each in its own f
 | fll_integrator | circuits/fll_integrator.spice | 5T OTA with replica load, CINT, RANGE scaling, EN clamp    |
 | fll_bias       | circuits/fll_bias.spice       | peaking current reference for the OTA tail                 |
 | fll_vco        | circuits/fll_vco.spice        | replica control source, starved ring, level shifter        |
-| fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT      |
+| fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT, held range, clean stop |
+| fll_enable_delay | circuits/fll_enable_delay.spice | EN_LATE, released with EN and held about 1.2 to 2.2 us after it |
 | clip_fll       | circuits/clip_fll.spice       | top level                                                  |
 
 The phase generator is synthesised by Yosys to sky130_fd_sc_hd cells (tools/synth_phase_gen.tcl), and
