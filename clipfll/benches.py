@@ -36,12 +36,12 @@ FULL_SWITCH = "CLIPFLL_FULL"
 # Transitions runs
 # Each RANGE run starts on 10 MHz, moves to 2.5 MHz and back. A stop run
 # drops EN at a share of the CLK_OUT high phase and runs on until EN_LATE has
-# clamped VCTRL (1.3 us after EN at tt).
+# clamped VCTRL (1.6 us after EN at tt, 2.2 us at slow).
 RANGE_2M5_PERIODS = 24
 RANGE_10M_PERIODS = 40
 RANGE_EDGES = ("rise", "fall")
 STOP_SHARES = {"early": 0.1, "late": 0.85}
-STOP_TAIL_S = 2.4e-6
+STOP_TAIL_S = 2.8e-6
 RECOVERY_TOLERANCE = 0.005
 REFERENCE_PERIODS = 8
 TRANSITIONS_JOBS = 2
