@@ -370,7 +370,10 @@ def range_figures(run, time, signals):
         vctrl = signals["v(xdut.vctrl)"]
         figures[f"{tag}_vctrl_shift_mv"] = (float(np.interp(end, time, vctrl))
                                             - float(np.interp(at, time, vctrl))) * 1e3
-        highs, lows = pulse_widths(rises, falls, at - 2 * locked, at + 4 * locked)
+        # The span runs four new periods past the transitional one, which at the
+        # fall point starts a whole old period after the pin's change
+        settled = first_after(rises, at - 1e-9) + transitional
+        highs, lows = pulse_widths(rises, falls, at - 2 * locked, settled + 4 * locked)
         figures[f"{tag}_min_high_ns"] = highs.min() * 1e9
         figures[f"{tag}_min_low_ns"] = lows.min() * 1e9
     return figures
