@@ -24,7 +24,7 @@ XRH_2    R_1      R_2      VSS      sky130_fd_pr__res_xhigh_po_0p35  L=78
 XRH_3    R_2      R_3      VSS      sky130_fd_pr__res_xhigh_po_0p35  L=78
 XRH_4    R_3      R_FOOT   VSS      sky130_fd_pr__res_xhigh_po_0p35  L=78
 
-XCH      HOLD     VSS      sky130_fd_pr__cap_mim_m3_1  W=22.2 L=22.2                                               $ 1.0 pF, EN_LATE falls 1.3 us after EN at tt
+XCH      HOLD     VSS      sky130_fd_pr__cap_mim_m3_1  W=22.2 L=22.2                                               $ 1.0 pF, EN_LATE falls 1.2 us to 2.2 us after EN
 
 * Snap
 * Once LATE_N starts to rise, XMSNAP pulls HOLD to VSS, so EN_LATE falls in

@@ -130,6 +130,7 @@ the run from the predicted start error, as described in section 6.
 | ripple       | command | clean run and four rippled runs at the trim's first code, ripple a quarter output period apart |
 | stability    | command | coarse LSB step (about 1%) on both ranges at the trim's first code, overshoot and fitted L |
 | lock         | deck    | from EN with VCTRL at ground                                    |
+| transitions  | command | no row: RANGE toggled while locked and EN dropped in the CLK_OUT high phase (document "clip-fll RANGE and EN transitions") |
 | frontend_drift | command | front end alone, balance period at -40 C, 27 C and 125 C      |
 
 The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. With those
