@@ -18,13 +18,10 @@ ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 # Supply testbench, one run stepped from the lowest supply up
 # A 0.18 V step kicks the period by about 1.4% for two periods and leaves an
 # overshoot of 0.3% that decays by about 0.9 a period at slow, slower than
-# the loop, because the divider's VR settles over about a microsecond. The
-# first segment also holds a slow shift of about 8e-4 some 30 periods in at
-# slow. Each segment is therefore planned at SUPPLY_DECAY, the later ones as
-# a start 3% off.
+# the loop, because the divider's VR settles over about a microsecond, so
+# each later segment is planned as a start 3% off.
 SUPPLY_POINTS = (1.62, 1.8, 1.98)
 SUPPLY_STEP_ERROR = 0.03
-SUPPLY_DECAY = 0.88
 
 # Ripple alignments, in output periods between the ripple's rising edge and
 # the run's start
@@ -170,8 +167,8 @@ def supply(args, header, netlist, workdir):
     _, temp = corner()
     (coarse, fine), expected, _ = trim.first_code("10M", workdir / "trim", header, netlist)
     starter = loop.Starter(header, netlist, Path(workdir), "10M")
-    lengths = [loop.run_periods(design.START_ERROR, decay=SUPPLY_DECAY)] + \
-              [loop.run_periods(SUPPLY_STEP_ERROR, decay=SUPPLY_DECAY)] * (len(SUPPLY_POINTS) - 1)
+    lengths = [loop.run_periods(design.START_ERROR)] + \
+              [loop.run_periods(SUPPLY_STEP_ERROR)] * (len(SUPPLY_POINTS) - 1)
     ends = np.cumsum(lengths) / expected
     first, *later = SUPPLY_POINTS
     run = loop.Run(vctrl=starter.start(first, temp, expected), periods=sum(lengths), coarse=coarse,
@@ -220,7 +217,7 @@ def ripple(args, header, netlist, workdir):
     span = RIPPLE_PERIODS / design.RIPPLE_HZ
     clean = first_code_run("10M", header, netlist, workdir,
                            lambda expected: loop.run_periods(design.START_ERROR,
-                                                             round(1.1 * span * expected)),
+                                                             max(meter.WINDOW, round(1.1 * span * expected))),
                            name="clean")
     alignments = {f"align{round(share * 100)}": share * design.RIPPLE_HZ / clean.expected_hz
                   for share in RIPPLE_ALIGNMENTS}

@@ -209,19 +209,20 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        discharge leg takes it at the start of cycle 0. At tt a toggle while locked gave one 351 ns period and
        -2.3% for 4 us going down, and +1.4% and 0.9 us going up.
      - moderate
-     - Open. A phase generator that gives its held range to the integrator and the VCO was built with T2 and
-       withdrawn with it (design note "Phase generator: the clean stop on EN left the loop's start to the
-       operating point").
-     - signoff/pending (phase_gen_clean_stop)
+     - The held range and its complement leave the phase generator and drive the OTA slices, the VCO's
+       control units and its ring loads, so every block changes range at the same VCO edge. The error after
+       a change is still set by the gap between the two ranges' lock points, 2.7% and 3.5 us to 3.9 us back
+       within 0.5% at tt going down (document "clip-fll RANGE and EN transitions").
+     - transitions testbench at tt and slow; signoff/pending (range_lock_gap)
    * - T2
      - EN low clears the counter at once, so CLK_OUT can fall two gate delays after it rose, a runt pulse into
        the converter's logic, and the enable clamp then speeds up the ring.
      - major
-     - Open. The clean stop took the reset off the phase flops, and the loop runs then started from whatever
-       state the operating point gave them: VRS at 0.63 V in one run and VCTRL running away in another (same
-       design note). The phase generator stays as it was until a version that keeps a known start state passes
-       the whole CI.
-     - signoff/pending (phase_gen_clean_stop)
+     - EN is only sampled by the synchroniser, so the counter runs on to cycle 0 and stops with CLK_OUT low.
+       EN_LATE from fll_enable_delay rises with EN and falls 1.2 us to 2.2 us after it, and only its fall
+       clears the flops and clamps VCTRL, so the operating point still starts every flop cleared (design note
+       "Phase generator: a late enable clears the flops, EN only stops the counter").
+     - transitions testbench at tt and slow (shortest CLK_OUT high and low times around the EN fall)
    * - T3
      - Ripple and stability ran at the nominal code, which balances at 7.94 MHz at slow and 12.59 MHz at
        fast, and the two ripple phases were five output periods apart, the same alignment with the sign
@@ -258,9 +259,10 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
      - In part. The meter opens its window from a bound on the tail's bias that counts the loop's wander as
        noise, the trim's first code is searched on the front end so that every run starts near lock, and the
        supply testbench is one stepped run. The replica tail and CINT of thirteen units put L between 0.2 and
-       0.3 at every corner and on both ranges, so runs are planned at a decay of 0.8 a period (54 periods
-       near lock). The switch stays until a whole `.ci/run` shows that accuracy_2m5 and the mismatch samples
-       fit its time.
+       0.3 at every corner and on both ranges. Runs stay planned at a decay of 0.88 a period (63 periods near
+       lock), because at 54 periods the loop's wander of up to 4e-4 at -40 C left the meter no window (design
+       note "Loop: 54-period runs left the meter no window at -40 C"). The switch stays until a whole
+       `.ci/run` shows that accuracy_2m5 and the mismatch samples fit its time.
      - tests/test_meter.py; stability testbench (fitted L); signoff/pending (loop_cpu_budget, ripple_one_run)
    * - T7
      - The fine span is 0.90 of the coarse step from 31 to 32 and the largest fine step is 0.109% of C0, both

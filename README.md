@@ -193,7 +193,7 @@ with:
 
 `make trim RANGE=10M` (or `RANGE=2M5`) runs the production trim search, `make corners` runs every row at tt, slow
 and fast with the mismatch samples, `make findings` runs the block testbenches of the design review at the three
-corners, `make core` draws and signs off the front end, and `make signoff` runs `signoff run` on every
+corners, `make transitions` runs the RANGE and EN transitions testbench at tt and slow, `make core` draws and signs off the front end, and `make signoff` runs `signoff run` on every
 configuration. `make model` and `make datasheet` are not built yet and say so.
 
 The static trim pins of the loop testbenches are fed through 2 kohm from sources that follow the supply pin, as a
@@ -203,7 +203,7 @@ testbench steps keep their kit inverters.
 A loop run starts with VCTRL at the value that the VCO block alone needs for the expected frequency at the run's
 supply and temperature (clipfll/vco.py), plus the offset between the locked loop and the VCO block learnt from the
 run before. Its length is the number of periods after which the meter's window may open from the predicted start
-error at a decay of 0.8 a period, the window and four periods of margin (54 periods from a start 0.6% off). A
+error at a decay of 0.88 a period, the window and four periods of margin (63 periods from a start 0.6% off). A
 run that still ends before its window is continued once from its final state.
 
 ## 7. CPU time

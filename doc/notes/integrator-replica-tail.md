@@ -26,7 +26,10 @@ CINT units; the error does not depend on CINT):
 
 L fitted by the stability testbench with fourteen CINT units (`signoff sim signoff/clip_fll.toml stability --corner
 tt,slow,fast` on the same tree) was 0.240, 0.258 and 0.245 on 10 MHz and 0.220, 0.235 and 0.192 on 2.5 MHz at tt,
-slow and fast, with overshoots of 2.5% to 4.0%. Thirteen units raise every L by 14/13.
+slow and fast, with overshoots of 2.5% to 4.0%. With thirteen units the same testbench at slow and fast fitted
+0.234 and 0.297 on 10 MHz and 0.269 and 0.274 on 2.5 MHz, with overshoots of 1.9% to 5.1% (`--corner slow,fast`).
+The fit moves by about 0.03 from run to run with its early share, so these figures place L in 0.2 to 0.3 with
+little margin at fast on 10 MHz.
 
 The OTA slews more slowly downwards from high VCTRL, because the replica then gives little current: at tt
 integrator_slew reads 5.5 mV a cycle down against 22.8 mV before, and 47.7 mV up against 22.5 mV. The loop meets
