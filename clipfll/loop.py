@@ -364,23 +364,38 @@ def tail_bias(header, netlist, workdir, run):
     through the input pairs' gate capacitance.
     """
     temp = run.temp if run.temp is not None else 27.0
-    name = f"tail_bias_{run.name}"
     pins = ["vdd", "0", "vin", "vin", "vctrl", "ibias", "vdd", "0", "range", "range_b"]
-    text = "\n".join([f"fll_integrator tail bias {name}",
+    circuit = [f"Vsupply vdd 0 {run.vdd:g}",
+               f"Vin vin 0 {design.DIVIDER_RATIO * run.vdd:g}",
+               f"Vctrl vctrl 0 {run.vctrl:.5f}",
+               f"Vrange range 0 {run.vdd * (run.range_name == '2M5'):g}",
+               f"Vrange_b range_b 0 {run.vdd * (run.range_name != '2M5'):g}",
+               f"Xintegrator {' '.join(pins)} fll_integrator",
+               "Xbias vdd 0 ibias fll_bias"]
+    return operating_point(header, netlist, workdir, f"tail_bias_{run.name}", temp, circuit, "ibias",
+                           run.vdd)
+
+
+def divider_vr(header, netlist, workdir, vdd, temp, restore_tc=False):
+    """VR of the front end's divider at vdd and temp, from an operating point."""
+    workdir, cells = prepare(workdir, netlist, restore_tc)
+    name = f"divider_{vdd:.2f}v_{temp:g}c".replace(".", "p").replace("-", "m")
+    pins = ["vdd", "0", "0", "vdd", "0", "0", "0", "vdd"] + ["0"] * 12 + ["vin", "vrs"]
+    circuit = [f"Vsupply vdd 0 {vdd:g}", f"Xfrontend {' '.join(pins)} fll_frontend"]
+    return operating_point(header, cells, workdir, name, temp, circuit, "xfrontend.vr", vdd)
+
+
+def operating_point(header, netlist, workdir, name, temp, circuit, node, vdd):
+    """One node's voltage from an operating point of circuit, checked to lie inside the supply."""
+    text = "\n".join([f"clip_fll operating point {name}",
                       f".include {Path(header).resolve()}",
                       f".temp {temp:g}",
                       f".include {Path(netlist).resolve()}",
-                      f"Vsupply vdd 0 {run.vdd:g}",
-                      f"Vin vin 0 {design.DIVIDER_RATIO * run.vdd:g}",
-                      f"Vctrl vctrl 0 {run.vctrl:.5f}",
-                      f"Vrange range 0 {run.vdd * (run.range_name == '2M5'):g}",
-                      f"Vrange_b range_b 0 {run.vdd * (run.range_name != '2M5'):g}",
-                      f"Xintegrator {' '.join(pins)} fll_integrator",
-                      "Xbias vdd 0 ibias fll_bias",
+                      *circuit,
                       ".control",
                       "set num_threads=1",
                       "op",
-                      "print v(ibias)",
+                      f"print v({node})",
                       ".endc",
                       ".end",
                       ""])
@@ -389,42 +404,10 @@ def tail_bias(header, netlist, workdir, run):
     except ngspice.NgspiceError as error:
         raise LoopError(str(error)) from None
     log = (Path(workdir) / f"{name}.log").read_text(errors="replace")
-    match = re.search(r"v\(ibias\)\s*=\s*(\S+)", log)
+    match = re.search(rf"v\({re.escape(node)}\)\s*=\s*(\S+)", log)
     if not match:
-        raise LoopError(f"ngspice printed no IBIAS; see {Path(workdir) / name}.log")
-    ibias = float(match.group(1))
-    if not 0 < ibias < run.vdd:
-        raise LoopError(f"{Path(workdir) / name}.sp: IBIAS of {ibias:g} V lies outside the supply")
-    return ibias
-
-
-def divider_vr(header, netlist, workdir, vdd, temp, restore_tc=False):
-    """VR of the front end's divider at vdd and temp, from an operating point."""
-    workdir, cells = prepare(workdir, netlist, restore_tc)
-    name = f"divider_{vdd:.2f}v_{temp:g}c".replace(".", "p").replace("-", "m")
-    pins = ["vdd", "0", "0", "vdd", "0", "0", "0", "vdd"] + ["0"] * 12 + ["vin", "vrs"]
-    text = "\n".join([f"fll_frontend divider {name}",
-                      f".include {Path(header).resolve()}",
-                      f".temp {temp:g}",
-                      f".include {cells.resolve()}",
-                      f"Vsupply vdd 0 {vdd:g}",
-                      f"Xfrontend {' '.join(pins)} fll_frontend",
-                      ".control",
-                      "set num_threads=1",
-                      "op",
-                      "print v(xfrontend.vr)",
-                      ".endc",
-                      ".end",
-                      ""])
-    try:
-        ngspice.run(text, workdir, name)
-    except ngspice.NgspiceError as error:
-        raise LoopError(str(error)) from None
-    log = (workdir / f"{name}.log").read_text(errors="replace")
-    match = re.search(r"v\(xfrontend\.vr\)\s*=\s*(\S+)", log)
-    if not match:
-        raise LoopError(f"ngspice printed no VR; see {workdir / name}.log")
-    vr = float(match.group(1))
-    if not 0 < vr < vdd:
-        raise LoopError(f"{workdir / name}.sp: VR of {vr:g} V lies outside the supply")
-    return vr
+        raise LoopError(f"ngspice printed no v({node}); see {Path(workdir) / name}.log")
+    value = float(match.group(1))
+    if not 0 < value < vdd:
+        raise LoopError(f"{Path(workdir) / name}.sp: v({node}) of {value:g} V lies outside the supply")
+    return value
