@@ -10,7 +10,7 @@ RANGE    ?= 10M
 
 export PDK_ROOT
 
-.PHONY: all build typ trim test signoff findings transitions corners core model datasheet clean
+.PHONY: all build typ trim test signoff findings corners core model datasheet clean
 
 all: build
 
@@ -50,13 +50,7 @@ trim: build
 	signoff sim $(CONFIG) $$bench --corner tt
 
 FINDINGS = $(foreach corner,tt slow fast,$(addsuffix :$(corner),frontend_phases frontend_trim \
-           frontend_leakage integrator_gain integrator_balance integrator_slew vco_tuning vco_supply \
-           enable_delay))
-
-# RANGE and EN transitions of the whole loop, outside CI for their length
-transitions: build
-	signoff sim $(CONFIG) transitions --corner tt
-	signoff sim $(CONFIG) transitions --corner slow
+           frontend_leakage integrator_gain integrator_balance integrator_slew vco_tuning vco_supply))
 
 findings: build
 	@for item in $(FINDINGS); do \

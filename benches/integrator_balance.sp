@@ -1,6 +1,6 @@
 integrator balance bench
 * ----------------------------------------------------------------------------
-* integrator_balance.sp    Held input error and L at the lock point
+* integrator_balance.sp    VCTRL - Vbal and held input error at lock
 * ----------------------------------------------------------------------------
 
 .include ../circuits/fll_integrator.spice
@@ -8,6 +8,7 @@ integrator balance bench
 .include ../circuits/fll_vco.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+.param vring = 0.9
 .param rsrc  = 10k
 .param chold = 0.25p
 
@@ -18,7 +19,10 @@ VDD_LOGIC    vdd_logic    0  {vdd}
 VDD_OTA_10M  vdd_ota_10m  0  {vdd}
 VDD_OTA_2M5  vdd_ota_2m5  0  {vdd}
 VDD_BIAS     vdd_bias     0  {vdd}
+VDD_VCO      vdd_vco      0  {vdd}
 VDD_OSC      vdd_osc      0  {vdd}
+VRING_10M    ring_10m     0  {vring}
+VRING_2M5    ring_2m5     0  {vring}
 
 * ----------------------------------------------------------------------------
 * Static logic through kit inverters
@@ -59,6 +63,25 @@ RHOLD_2M5  vctrl_2m5  hold_2m5  1e15
 VHOLD_2M5  hold_2m5   0         0.9
 
 * ----------------------------------------------------------------------------
+* VCO control device, 16 units on 10 MHz and 4 on 2.5 MHz
+* ----------------------------------------------------------------------------
+* Both groups hang on the swept gate VGATE, with their drains at the estimated
+* starved-node voltage of the ring.
+.subckt vco_control_quad VDD G D
+XU1  D G VDD VDD  sky130_fd_pr__pfet_01v8_lvt W=0.56 L=8 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XU2  D G VDD VDD  sky130_fd_pr__pfet_01v8_lvt W=0.56 L=8 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XU3  D G VDD VDD  sky130_fd_pr__pfet_01v8_lvt W=0.56 L=8 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XU4  D G VDD VDD  sky130_fd_pr__pfet_01v8_lvt W=0.56 L=8 ad=0.162 as=0.162 pd=1.7 ps=1.7
+.ends vco_control_quad
+
+VGATE  gate  0  0.8
+XQ1  vdd_vco  gate  ring_10m  vco_control_quad
+XQ2  vdd_vco  gate  ring_10m  vco_control_quad
+XQ3  vdd_vco  gate  ring_10m  vco_control_quad
+XQ4  vdd_vco  gate  ring_10m  vco_control_quad
+XQ5  vdd_vco  gate  ring_2m5  vco_control_quad
+
+* ----------------------------------------------------------------------------
 * VCO block on a held VCTRL
 * ----------------------------------------------------------------------------
 VOSC    vctrl_osc  0  0.8
@@ -78,10 +101,51 @@ let vsup = @vdd_logic[dc]
 let kfe  = 0.616*vsup*ln(1/0.616)
 set vtop = "$&vsup"
 
-* Open output at zero input, the first guess of the lock point
+* ----------------------------------------------------------------------------
+* Balance point and gain at zero input
+* ----------------------------------------------------------------------------
 op
 let vbal_10m  = v(vctrl_10m)
 let vbal_2m5  = v(vctrl_2m5)
+let itail_10m = -i(vdd_ota_10m)
+let itail_2m5 = -i(vdd_ota_2m5)
+
+ac dec 1 1 10
+let out_10m  = v(vctrl_10m)
+let out_2m5  = v(vctrl_2m5)
+let gain_10m = mag(out_10m[0])
+let gain_2m5 = mag(out_2m5[0])
+
+* ----------------------------------------------------------------------------
+* Gate voltage at the load unit current
+* ----------------------------------------------------------------------------
+* A load unit carries I_tail/8 on 10 MHz (4 per side) and I_tail/2 on
+* 2.5 MHz (1 per side).
+dc vgate 0 2 1m
+let miss_10m = i(vring_10m) - 16*op1.itail_10m/8
+let miss_2m5 = i(vring_2m5) - 4*op1.itail_2m5/2
+meas dc vlock_10m find v(gate) when miss_10m=0
+meas dc vlock_2m5 find v(gate) when miss_2m5=0
+
+* Same on 10 MHz with the VCO drawing 10% more than the replica ratio
+let miss_high_10m = i(vring_10m) - 1.1*16*op1.itail_10m/8
+meas dc vhigh_10m find v(gate) when miss_high_10m=0
+
+* ----------------------------------------------------------------------------
+* Offset from Vbal and its frequency error
+* ----------------------------------------------------------------------------
+let vbal_v_10m       = op1.vbal_10m
+let vbal_v_2m5       = op1.vbal_2m5
+let dv_signed_mv_10m = (vlock_10m - vbal_v_10m)*1e3
+let dv_signed_mv_2m5 = (vlock_2m5 - vbal_v_2m5)*1e3
+let dv_mv_10m        = abs(dv_signed_mv_10m)
+let dv_mv_2m5        = abs(dv_signed_mv_2m5)
+let err_pct_10m      = dv_mv_10m*1e-3/(ac1.gain_10m*kfe)*100
+let err_pct_2m5      = dv_mv_2m5*1e-3/(ac1.gain_2m5*kfe)*100
+print vbal_v_10m vlock_10m dv_signed_mv_10m dv_mv_10m err_pct_10m
+print vbal_v_2m5 vlock_2m5 dv_signed_mv_2m5 dv_mv_2m5 err_pct_2m5
+let dv_per_10pct_mv_10m = abs(vhigh_10m - vlock_10m)*1e3
+print dv_per_10pct_mv_10m
 
 * ----------------------------------------------------------------------------
 * VCTRL at which the VCO block runs at 40 MHz and 10 MHz
@@ -212,36 +276,6 @@ let held_1mv_low_v_2m5       = reach[2]
 let held_1mv_high_v_2m5      = reach[3]
 print held_error_signed_mv_10m held_error_mv_10m held_error_pct_10m held_1mv_low_v_10m held_1mv_high_v_10m
 print held_error_signed_mv_2m5 held_error_mv_2m5 held_error_pct_2m5 held_1mv_low_v_2m5 held_1mv_high_v_2m5
-
-* ----------------------------------------------------------------------------
-* gm and L at the VCO's lock point
-* ----------------------------------------------------------------------------
-* The replica tail sets gm by the lock point, so L is read there. A 1 Mohm
-* hold leaves VCTRL within a few mV of the lock point and lets the node
-* capacitance show at 100 kHz.
-alter vhold_10m dc = $&vhold_10m_at
-alter vhold_2m5 dc = $&vhold_2m5_at
-op
-ac lin 1 1 1
-let gm_lock_10m = mag(i(vhold_10m))
-let gm_lock_2m5 = mag(i(vhold_2m5))
-set gmplot = $curplot
-alter rhold_10m = 1e6
-alter rhold_2m5 = 1e6
-op
-ac lin 1 100k 100k
-let cnode_lock_10m = imag(1/v(vctrl_10m))*{$gmplot}.gm_lock_10m/(2*pi*100e3)
-let cnode_lock_2m5 = imag(1/v(vctrl_2m5))*{$gmplot}.gm_lock_2m5/(2*pi*100e3)
-set cplot = $curplot
-setplot $keep
-let gm_lock_us_10m     = {$gmplot}.gm_lock_10m*1e6
-let gm_lock_us_2m5     = {$gmplot}.gm_lock_2m5*1e6
-let cnode_lock_pf_10m  = {$cplot}.cnode_lock_10m*1e12
-let cnode_lock_pf_2m5  = {$cplot}.cnode_lock_2m5*1e12
-let loop_gain_lock_10m = 0.8*kfe*4*gm_lock_us_10m*1e-6*100e-9/(cnode_lock_pf_10m*1e-12)
-let loop_gain_lock_2m5 = 0.8*kfe*4*gm_lock_us_2m5*1e-6*400e-9/(cnode_lock_pf_2m5*1e-12)
-print gm_lock_us_10m gm_lock_us_2m5 cnode_lock_pf_10m cnode_lock_pf_2m5
-print loop_gain_lock_10m loop_gain_lock_2m5
 .endc
 
 .end

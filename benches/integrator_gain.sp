@@ -81,6 +81,10 @@ XL5  vdd_vco  vctrl_2m5  ring  vco_gate_quad
 
 .control
 set num_threads=1
+let alpha = 0.8
+* K_FE = VR ln(VDD/VR) at VR = 0.616 VDD and 1.8 V
+let kfe   = 0.537
+let kvco  = 4
 
 * ----------------------------------------------------------------------------
 * Operating point at zero input
@@ -131,13 +135,13 @@ let tail_over_gm_v_2m5 = op1.itail_ua_2m5*1e-6/gm_2m5
 print gm_us_10m gm_us_2m5 tail_over_gm_v_10m tail_over_gm_v_2m5
 
 * ----------------------------------------------------------------------------
-* Node capacitance at 100 kHz
+* Node capacitance at 100 kHz and L over one output period
 * ----------------------------------------------------------------------------
-* gm follows VCTRL through the replica tail, so L is read at the VCO's lock
-* point by integrator_balance, not here.
 let cnode_pf_10m  = gm_10m*imag(ac1.y_10m)/(2*pi*100e3)*1e12
 let cnode_pf_2m5  = gm_2m5*imag(ac1.y_2m5)/(2*pi*100e3)*1e12
-print cnode_pf_10m cnode_pf_2m5
+let loop_gain_10m = alpha*kfe*kvco*gm_10m*100e-9/(cnode_pf_10m*1e-12)
+let loop_gain_2m5 = alpha*kfe*kvco*gm_2m5*400e-9/(cnode_pf_2m5*1e-12)
+print cnode_pf_10m cnode_pf_2m5 loop_gain_10m loop_gain_2m5
 .endc
 
 .end

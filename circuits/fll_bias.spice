@@ -25,7 +25,7 @@ XM1B   PEAK    REF     VSS   VSS  sky130_fd_pr__nfet_01v8     W=6 L=1.2 ad=1.74 
 * ----------------------------------------------------------------------------
 * Peaking output
 * ----------------------------------------------------------------------------
-XM2A   MIRROR  PEAK    VSS   VSS  sky130_fd_pr__nfet_01v8     W=6 L=1.2 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ 4 units against 2 of M1, near 0.52 uA
+XM2A   MIRROR  PEAK    VSS   VSS  sky130_fd_pr__nfet_01v8     W=6 L=1.2 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ 4 units against 2 of M1, IBIAS near 0.52 uA
 XM2B   MIRROR  PEAK    VSS   VSS  sky130_fd_pr__nfet_01v8     W=6 L=1.2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XM2C   MIRROR  PEAK    VSS   VSS  sky130_fd_pr__nfet_01v8     W=6 L=1.2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XM2D   MIRROR  PEAK    VSS   VSS  sky130_fd_pr__nfet_01v8     W=6 L=1.2 ad=1.74 as=1.74 pd=12.6 ps=12.6
@@ -34,7 +34,7 @@ XM2D   MIRROR  PEAK    VSS   VSS  sky130_fd_pr__nfet_01v8     W=6 L=1.2 ad=1.74 
 * PMOS mirror to IBIAS
 * ----------------------------------------------------------------------------
 XMP1   MIRROR  MIRROR  VDD   VDD  sky130_fd_pr__pfet_01v8     W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ L = 4 for the 0.4 V VSD step, VSG 1.1 V at ss
-XMP2   IBIAS   MIRROR  VDD   VDD  sky130_fd_pr__pfet_01v8     W=0.56 L=20 ad=0.162 as=0.162 pd=1.7 ps=1.7    $ floor near 50 nA, 5% of the replica tail, 0.56 um for the ss card
+XMP2   IBIAS   MIRROR  VDD   VDD  sky130_fd_pr__pfet_01v8     W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -7,13 +7,6 @@
 * ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
-* The tail comes from a replica of one VCO control unit on VCTRL, so each load
-* unit carries exactly the current of a VCO unit at the same VSG. Vbal then
-* follows the lock point over every corner, and gm rises where the ring needs
-* more current. IBIAS from fll_bias adds only a floor that keeps the OTA alive
-* with VCTRL near VDD.
-XMR    TAIL_REF   VCTRL      VDD        VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.56 L=8 ad=0.162 as=0.162 pd=1.7 ps=1.7        $ VCO control unit
-XMRS   IBIAS      EN_B       TAIL_REF   VDD  sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ off while the clamp holds VCTRL
 XMD    IBIAS      IBIAS      VSS        VSS  sky130_fd_pr__nfet_01v8      W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ one tail unit, wide for a low VDSsat at ss
 
 * Slice 2 to 4 tail gates
@@ -76,7 +69,7 @@ XMC    VCTRL      EN_B       VSS        VSS  sky130_fd_pr__nfet_01v8      W=0.42
 * CINT
 * ----------------------------------------------------------------------------
 * The bottom plate (c1) goes to VDD to keep its substrate parasitic off VCTRL.
-XC1    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22                                         $ 13 x 0.98 pF for L near 0.25
+XC1    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22                                         $ 18 x 0.98 pF, L of 0.17 to 0.26 over corners
 XC2    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC3    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC4    VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
@@ -89,6 +82,11 @@ XC10   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L
 XC11   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC12   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 XC13   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC14   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC15   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC16   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC17   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
+XC18   VCTRL      VDD                        sky130_fd_pr__cap_mim_m3_1   W=22 L=22
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -100,7 +98,6 @@ Cw_IBIAS      IBIAS      VSS  3f
 Cw_MIRROR     MIRROR     VSS  3f
 Cw_MIRROR_SW  MIRROR_SW  VSS  2f
 Cw_TAIL_GATE  TAIL_GATE  VSS  2f
-Cw_TAIL_REF   TAIL_REF   VSS  1f
 Cw_TAIL_1     TAIL_1     VSS  1f
 Cw_TAIL_2     TAIL_2     VSS  1f
 Cw_TAIL_3     TAIL_3     VSS  1f

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import replace
@@ -17,9 +16,8 @@ ACCURACY_TEMPS = (-40.0, 27.0, 125.0)
 
 # Supply testbench, one run stepped from the lowest supply up
 # A 0.18 V step kicks the period by about 1.4% for two periods and leaves an
-# overshoot of 0.3% that decays by about 0.9 a period at slow, slower than
-# the loop, because the divider's VR settles over about a microsecond, so
-# each later segment is planned as a start 3% off.
+# overshoot of 0.3% that decays by about 0.9 a period at slow, so each later
+# segment is planned as a start 3% off.
 SUPPLY_POINTS = (1.62, 1.8, 1.98)
 SUPPLY_STEP_ERROR = 0.03
 
@@ -33,19 +31,6 @@ RIPPLE_PERIODS = 2
 # .ci/run of commit 8bde987 ran past CI's 120 minutes, because the samples
 # start last. They run only where FULL_SWITCH is set (make corners sets it).
 FULL_SWITCH = "CLIPFLL_FULL"
-
-# Transitions runs
-# Each RANGE run starts on 10 MHz, moves to 2.5 MHz and back. A stop run
-# drops EN at a share of the CLK_OUT high phase and runs on until EN_LATE has
-# clamped VCTRL (1.6 us after EN at tt, 2.2 us at slow).
-RANGE_2M5_PERIODS = 24
-RANGE_10M_PERIODS = 40
-RANGE_EDGES = ("rise", "fall")
-STOP_SHARES = {"early": 0.1, "late": 0.85}
-STOP_TAIL_S = 2.8e-6
-RECOVERY_TOLERANCE = 0.005
-REFERENCE_PERIODS = 8
-TRANSITIONS_JOBS = 2
 
 # Stability run
 STEP_TAIL_PERIODS = 30
@@ -217,7 +202,7 @@ def ripple(args, header, netlist, workdir):
     span = RIPPLE_PERIODS / design.RIPPLE_HZ
     clean = first_code_run("10M", header, netlist, workdir,
                            lambda expected: loop.run_periods(design.START_ERROR,
-                                                             max(meter.WINDOW, round(1.1 * span * expected))),
+                                                             round(1.1 * span * expected)),
                            name="clean")
     alignments = {f"align{round(share * 100)}": share * design.RIPPLE_HZ / clean.expected_hz
                   for share in RIPPLE_ALIGNMENTS}
@@ -310,143 +295,6 @@ def stability(args, header, netlist, workdir):
 
 
 # ----------------------------------------------------------------------------
-# RANGE and EN transitions
-# ----------------------------------------------------------------------------
-
-def clock_edges(time, value, vdd):
-    """Rising and falling edges of CLK_OUT at half the supply."""
-    hysteresis = meter.HYSTERESIS * vdd
-    rises = meter.rising_edges(time, value, vdd / 2, hysteresis)
-    falls = meter.rising_edges(time, -np.asarray(value, dtype=float), -vdd / 2, hysteresis)
-    return rises, falls
-
-
-def pulse_widths(rises, falls, start, end):
-    """Whole high and low times of CLK_OUT that end between start and end."""
-    highs = [fall - rise for rise in rises for fall in falls[falls > rise][:1] if start <= fall <= end]
-    lows = [rise - fall for fall in falls for rise in rises[rises > fall][:1] if start <= rise <= end]
-    return np.array(highs), np.array(lows)
-
-
-def first_after(edges, at):
-    later = edges[edges >= at]
-    if not len(later):
-        raise meter.MeterError(f"no CLK_OUT edge after {at * 1e6:.3f} us")
-    return float(later[0])
-
-
-def range_change(rises, taken_at, segment_end, tolerance=RECOVERY_TOLERANCE, reference=REFERENCE_PERIODS):
-    """Transitional period, the largest period error after it and the time back within tolerance.
-
-    The pin changes at taken_at, a CLK_OUT edge. The transitional period is the
-    first that starts at or after that edge less a nanosecond, and holds cycles
-    of both ranges. Errors are read against the mean of the last reference
-    periods before segment_end.
-    """
-    edges = rises[(rises >= taken_at - 1e-9) & (rises <= segment_end)]
-    if len(edges) < reference + 3:
-        raise meter.MeterError(f"too few periods after the RANGE change at {taken_at * 1e6:.3f} us")
-    periods = np.diff(edges)
-    locked = float(periods[-reference:].mean())
-    errors = periods[1:] / locked - 1
-    back = meter.lock_time(edges, locked, tolerance, taken_at)
-    return periods[0], float(np.abs(errors).max()), back, locked
-
-
-def range_figures(run, time, signals):
-    """Figures of one RANGE run: both changes, the move of VCTRL between the lock points, and the shortest pulses."""
-    rises, falls = clock_edges(time, signals["v(clk_out)"], run.vdd)
-    taking = rises if run.range_edge == "rise" else falls
-    first, back = run.range_toggles
-    taken = [first_after(taking, first), first_after(taking, back)]
-    ends = [taken[1], float(time[-1])]
-    figures = {}
-    for direction, at, end in zip(("to2m5", "to10m"), taken, ends):
-        transitional, error, recovery, locked = range_change(rises, at, end)
-        tag = f"range_{run.range_edge}_{direction}"
-        figures[f"{tag}_transitional_ns"] = transitional * 1e9
-        figures[f"{tag}_err_pct"] = error * 100
-        figures[f"{tag}_back_us"] = recovery * 1e6
-        figures[f"{tag}_f_mhz"] = 1e-6 / locked
-        vctrl = signals["v(xdut.vctrl)"]
-        figures[f"{tag}_vctrl_shift_mv"] = (float(np.interp(end, time, vctrl))
-                                            - float(np.interp(at, time, vctrl))) * 1e3
-        # The span runs four new periods past the transitional one, which at the
-        # fall point starts a whole old period after the pin's change
-        settled = first_after(rises, at - 1e-9) + transitional
-        highs, lows = pulse_widths(rises, falls, at - 2 * locked, settled + 4 * locked)
-        figures[f"{tag}_min_high_ns"] = highs.min() * 1e9
-        figures[f"{tag}_min_low_ns"] = lows.min() * 1e9
-    return figures
-
-
-def stop_figures(run, tag, time, signals):
-    """Figures of one stop run: shortest pulses around EN's fall against the locked ones, and the clamp."""
-    vdd = run.vdd
-    rises, falls = clock_edges(time, signals["v(clk_out)"], vdd)
-    en_fall = meter.rising_edges(time, -signals["v(en)"], -vdd / 2, meter.HYSTERESIS * vdd)
-    late_fall = meter.rising_edges(time, -signals["v(xdut.en_late)"], -vdd / 2, meter.HYSTERESIS * vdd)
-    if len(en_fall) != 1 or len(late_fall) != 1:
-        raise meter.MeterError(f"{run.name}: EN fell {len(en_fall)} times and EN_LATE {len(late_fall)} times")
-    en_at, late_at = float(en_fall[0]), float(late_fall[0])
-    before = rises[rises < en_at]
-    if len(before) < REFERENCE_PERIODS + 2:
-        raise meter.MeterError(f"{run.name}: too few periods before EN falls")
-    start = float(before[-REFERENCE_PERIODS - 1])
-    locked_highs, locked_lows = pulse_widths(rises, falls, start, en_at)
-    highs, lows = pulse_widths(rises, falls, en_at - 2 * float(np.diff(before[-3:]).mean()), time[-1])
-    last_fall = float(falls[-1])
-    if last_fall < en_at or (len(rises) and rises[-1] > last_fall):
-        raise meter.MeterError(f"{run.name}: CLK_OUT did not come to rest low after EN fell")
-    vctrl = signals["v(xdut.vctrl)"]
-    return {f"stop_{tag}_locked_high_ns": locked_highs.min() * 1e9,
-            f"stop_{tag}_locked_low_ns": locked_lows.min() * 1e9,
-            f"stop_{tag}_min_high_ns": highs.min() * 1e9,
-            f"stop_{tag}_min_low_ns": lows.min() * 1e9,
-            f"stop_{tag}_high_after_en": int(np.sum(rises > en_at)),
-            f"stop_{tag}_rest_ns": (last_fall - en_at) * 1e9,
-            f"stop_{tag}_en_late_us": (late_at - en_at) * 1e6,
-            f"stop_{tag}_edges_after_clamp": int(np.sum(rises > late_at) + np.sum(falls > late_at)),
-            f"stop_{tag}_vctrl_at_clamp_v": float(np.interp(late_at, time, vctrl)),
-            f"stop_{tag}_vctrl_end_v": float(vctrl[-1])}
-
-
-def transitions(args, header, netlist, workdir):
-    """RANGE toggled while locked at two points of the cycle, and EN dropped at two points of the high phase."""
-    vdd, temp = corner()
-    expected = {name: frontend.balance(header, netlist, Path(workdir) / "frontend", range_name=name,
-                                       vdd=vdd, temp=temp, restore_tc=False,
-                                       name=f"nominal_{name.lower()}").frequency_hz
-                for name in ("10M", "2M5")}
-    f_10m, f_2m5 = expected["10M"], expected["2M5"]
-    starter = loop.Starter(header, netlist, Path(workdir), "10M")
-    first = loop.settle_periods(design.START_ERROR) / f_10m
-    back = first + RANGE_2M5_PERIODS / f_2m5
-    end = back + RANGE_10M_PERIODS / f_10m
-    locked = loop.Run(vctrl=starter.start(vdd, temp, f_10m), periods=0, vdd=vdd, temp=temp,
-                      expected_hz=f_10m, vin=starter.vin(vdd, temp))
-
-    runs = [replace(locked, periods=math.ceil(end * f_10m), range_toggles=(first, back), range_edge=edge,
-                    name=f"range_{edge}") for edge in RANGE_EDGES]
-    runs += [replace(locked, periods=math.ceil((first + STOP_TAIL_S) * f_10m), stop_at=first,
-                     stop_delay=share * 0.5 / f_10m, name=f"stop_{tag}") for tag, share in STOP_SHARES.items()]
-    traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist) for run in runs],
-                               workers=TRANSITIONS_JOBS)
-
-    figures = {}
-    for run, (time, signals, _) in zip(runs, traces):
-        if run.range_toggles:
-            figures.update(range_figures(run, time, signals))
-        else:
-            tag = run.name.removeprefix("stop_")
-            figures.update(stop_figures(run, tag, time, signals))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"balance_10m_mhz = {f_10m / 1e6:.6f}")
-    print(f"balance_2m5_mhz = {f_2m5 / 1e6:.6f}")
-
-
-# ----------------------------------------------------------------------------
 # Post-processing of the deck benches
 # ----------------------------------------------------------------------------
 
@@ -486,7 +334,7 @@ def main(argv=None):
     accuracy_parser = commands.add_parser("accuracy")
     accuracy_parser.add_argument("--range", dest="range_name", required=True,
                                  choices=sorted(design.TARGET_HZ))
-    for name in ("supply", "ripple", "stability", "transitions"):
+    for name in ("supply", "ripple", "stability"):
         commands.add_parser(name)
     posts = {"typ-post": typ_post, "lock-post": lock_post}
     for name in posts:
@@ -496,8 +344,7 @@ def main(argv=None):
     commands.choices["lock-post"].add_argument("--enable-at", type=float, required=True)
     args = parser.parse_args(argv)
 
-    benches = {"accuracy": accuracy, "supply": supply, "ripple": ripple, "stability": stability,
-               "transitions": transitions}
+    benches = {"accuracy": accuracy, "supply": supply, "ripple": ripple, "stability": stability}
     try:
         if args.bench in posts:
             posts[args.bench](args)

@@ -27,11 +27,10 @@ DIP_READ_EDGES = 10
 
 # Loop run length
 # A run holds the periods until the meter's window may open from the run's
-# predicted start error, the window and a margin. With L of 0.2 to 0.3 the
-# loop's slower pole decays by at most 0.72 a period, but the locked period
-# wanders by up to 4e-4 over some 20 periods at -40 C, and a 54-period run
-# left the meter no window there. Runs are therefore planned at DECAY_PLAN,
-# which leaves some 14 window starts. Even a run started at the locked VCTRL
+# predicted start error, the window and a margin. The loop's slower pole
+# decays by 0.77 to 0.85 a period (L of 0.18 to 0.15), and the meter reads
+# decays up to 0.95 where the loop's wander of a few 1e-4 meets the tail, so
+# runs are planned at DECAY_PLAN. Even a run started at the locked VCTRL
 # starts about START_ERROR off in ln f, because VIN, VRS and the plates start
 # from the operating point.
 DECAY_PLAN     = 0.88

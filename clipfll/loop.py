@@ -46,14 +46,9 @@ class Run:
     ripple_phase: float = 0.0
     supply_steps: tuple = ()
     lsb_toggle_at: float = 0.0
-    range_toggles: tuple = ()
-    range_edge: str = "rise"
-    stop_at: float = 0.0
-    stop_delay: float = 0.0
     name: str = "loop"
     expected_hz: float | None = None
     vin: float | None = None
-    ibias: float | None = None
 
 
 @dataclass
@@ -67,14 +62,14 @@ class Result:
     raw_path: Path
 
 
-def settle_periods(step, decay=design.DECAY_PLAN):
+def settle_periods(step):
     """Output periods for a start |step| off in ln f until the meter's window may open."""
-    return meter.opening_periods(step, decay)
+    return meter.opening_periods(step, design.DECAY_PLAN)
 
 
-def run_periods(step, window=meter.WINDOW, decay=design.DECAY_PLAN):
+def run_periods(step, window=meter.WINDOW):
     """Output periods for a run whose start is |step| off in ln f: settling, the test spans and the window."""
-    return settle_periods(step, decay) + window + design.RUN_MARGIN_PERIODS
+    return settle_periods(step) + window + design.RUN_MARGIN_PERIODS
 
 
 def tc_netlist(netlist, workdir):
@@ -135,70 +130,13 @@ def lsb_driver(run):
             "Xtc0_drive tc0_n 0 0 vdd vdd tc0 sky130_fd_sc_hd__inv_1"]
 
 
-def range_driver(run):
-    """RANGE at the run's range, or a register that takes each of range_toggles on an edge of CLK_OUT.
-
-    The register clears with EN, so a toggled run starts on 10 MHz. It takes
-    the request on the rising edge of CLK_OUT (cycle 2 begins) or on the
-    falling edge (cycle 0 begins, just after the phase generator has sampled
-    RANGE), so the change meets a known point of the cycle.
-    """
-    if not run.range_toggles:
-        return ["Erange_n range_n 0 supply_pin 0 {1 - range_2m5}"]
-    if run.range_name != "10M":
-        raise LoopError(f"{run.name}: the RANGE register clears to the 10 MHz range, not {run.range_name}")
-    registers = {"rise": "sky130_fd_sc_hd__dfrtp_1", "fall": "sky130_fd_sc_hd__dfrtn_1"}
-    if run.range_edge not in registers:
-        raise LoopError(f"{run.name}: RANGE is taken on the rise or fall of CLK_OUT, not {run.range_edge!r}")
-    points, level = ["0 0"], "0"
-    for at in run.range_toggles:
-        following = "{vsupply}" if level == "0" else "0"
-        points += [f"{at:.6g} {level}", f"{at + design.EDGE_S:.6g} {following}"]
-        level = following
-    return [f"Vrange_request range_request 0 pwl({' '.join(points)})",
-            f"Xrange_register clk_out range_request en 0 0 vdd vdd range_q {registers[run.range_edge]}",
-            "Xrange_n range_q 0 0 vdd vdd range_n sky130_fd_sc_hd__inv_1"]
-
-
-def enable_driver(run):
-    """EN rising at enable_at, and with stop_at set falling about stop_delay after the first rise of CLK_OUT from stop_at.
-
-    The stop register has its own bench reset, because EN would clear it. Its
-    output reaches the EN inverter through an RC whose 0.69 RC is stop_delay,
-    so EN falls at a set point of the CLK_OUT high phase. A lossless line in
-    its place stopped the run with a timestep too small.
-    """
-    rise = ["Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)"]
-    if not run.stop_at:
-        return rise
-    if run.stop_delay <= 0:
-        raise LoopError(f"{run.name}: a stop needs a delay after the CLK_OUT edge")
-    at = run.stop_at
-    return ["Ven_start en_start 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)",
-            f"Vstop_request stop_request 0 pwl(0 0 {at:.6g} 0 {at + design.EDGE_S:.6g} {{vsupply}})",
-            "Vbench_reset bench_reset 0 pwl(0 0 {enable_at} 0 {enable_at + edge} {vsupply})",
-            "Xstop_register clk_out stop_request bench_reset 0 0 vdd vdd stop_q sky130_fd_sc_hd__dfrtp_1",
-            "Estop_source stop_source 0 stop_q 0 1",
-            "Rstop_delay stop_source stop_delayed 10k",
-            f"Cstop_delay stop_delayed 0 {run.stop_delay / (math.log(2) * 10e3):.6g}",
-            "Een_n en_n en_start stop_delayed 0 1"]
-
-
-def saved(run):
-    """Traces that a run writes; a stopping run also keeps EN, EN_LATE and VCTRL's clamp."""
-    names = ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
-    if run.stop_at:
-        names += ["v(en)", "v(xdut.en_late)"]
-    return names
-
-
 def deck(run, header, netlist):
     """The loop deck: the harness around clip_fll, started near lock from .ic."""
     # A run at an off-target code or corner runs longer or shorter in time
     expected = run.expected_hz or design.TARGET_HZ[run.range_name]
     tstop = run.periods / expected
     vin = run.vin if run.vin is not None else run.vdd * design.DIVIDER_RATIO
-    saves = " ".join(saved(run))
+    saves = " ".join(["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"])
     params = {"vsupply": run.vdd, "range_2m5": int(run.range_name == "2M5"),
               "coarse": run.coarse, "fine": run.fine,
               "enable_at": design.ENABLE_AT_S, "ripple_pp": run.ripple_pp,
@@ -210,13 +148,12 @@ def deck(run, header, netlist):
     lines += [f".include {netlist}",
               f".include {HARNESS}",
               *supply_source(run),
-              *enable_driver(run),
-              *range_driver(run),
+              "Ven_n en_n 0 pwl(0 {vsupply} {enable_at} {vsupply} {enable_at + edge} 0)",
+              "Erange_n range_n 0 supply_pin 0 {1 - range_2m5}",
               *lsb_driver(run),
               f".include {TOP}",
               f".include {PHASE_GEN}",
-              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vin:.5f} v(xdut.xvco.ring1)=0"
-              + (f" v(xdut.ibias)={run.ibias:.5f}" if run.ibias is not None else ""),
+              f".ic v(xdut.vctrl)={run.vctrl:.5f} v(xdut.vin)={vin:.5f} v(xdut.xvco.ring1)=0",
               ".control",
               "set num_threads=1",
               f"save {saves}",
@@ -243,13 +180,11 @@ def trace(run, workdir, header, netlist, restore_tc=False):
 
 
 def _run_once(run, workdir, header, cells):
-    if run.ibias is None:
-        run = replace(run, ibias=tail_bias(header, cells, workdir, run))
     try:
         raw_path, _ = ngspice.run(deck(run, Path(header).resolve(), cells.resolve()), workdir, run.name)
     except ngspice.NgspiceError as error:
         raise LoopError(str(error)) from None
-    return raw.read(raw_path, saved(run)), raw_path
+    return raw.read(raw_path, ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]), raw_path
 
 
 def start_dip(run, time, vctrl):
@@ -288,9 +223,9 @@ def simulate(run, workdir, header, netlist, restore_tc=False):
                   start_dip(run, time, traces["v(xdut.vctrl)"]), measured, raw_path)
 
 
-def side_by_side(jobs, workers=None):
-    """Independent jobs (callables), at most workers at once, one ngspice process each; results in order."""
-    with ThreadPoolExecutor(max_workers=workers or len(jobs)) as pool:
+def side_by_side(jobs):
+    """Independent jobs (callables) at once, one ngspice process each; results in order."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 
@@ -356,46 +291,21 @@ class Starter:
         return self.offset
 
 
-def tail_bias(header, netlist, workdir, run):
-    """The OTA's IBIAS with EN high and VCTRL held at the run's start, from an operating point.
-
-    The replica tail is off while EN is low, so without this start the tail
-    would charge for some 200 ns after EN rises and drag the held inputs down
-    through the input pairs' gate capacitance.
-    """
-    temp = run.temp if run.temp is not None else 27.0
-    pins = ["vdd", "0", "vin", "vin", "vctrl", "ibias", "vdd", "0", "range", "range_b"]
-    circuit = [f"Vsupply vdd 0 {run.vdd:g}",
-               f"Vin vin 0 {design.DIVIDER_RATIO * run.vdd:g}",
-               f"Vctrl vctrl 0 {run.vctrl:.5f}",
-               f"Vrange range 0 {run.vdd * (run.range_name == '2M5'):g}",
-               f"Vrange_b range_b 0 {run.vdd * (run.range_name != '2M5'):g}",
-               f"Xintegrator {' '.join(pins)} fll_integrator",
-               "Xbias vdd 0 ibias fll_bias"]
-    return operating_point(header, netlist, workdir, f"tail_bias_{run.name}", temp, circuit, "ibias",
-                           run.vdd)
-
-
 def divider_vr(header, netlist, workdir, vdd, temp, restore_tc=False):
     """VR of the front end's divider at vdd and temp, from an operating point."""
     workdir, cells = prepare(workdir, netlist, restore_tc)
     name = f"divider_{vdd:.2f}v_{temp:g}c".replace(".", "p").replace("-", "m")
     pins = ["vdd", "0", "0", "vdd", "0", "0", "0", "vdd"] + ["0"] * 12 + ["vin", "vrs"]
-    circuit = [f"Vsupply vdd 0 {vdd:g}", f"Xfrontend {' '.join(pins)} fll_frontend"]
-    return operating_point(header, cells, workdir, name, temp, circuit, "xfrontend.vr", vdd)
-
-
-def operating_point(header, netlist, workdir, name, temp, circuit, node, vdd):
-    """One node's voltage from an operating point of circuit, checked to lie inside the supply."""
-    text = "\n".join([f"clip_fll operating point {name}",
+    text = "\n".join([f"fll_frontend divider {name}",
                       f".include {Path(header).resolve()}",
                       f".temp {temp:g}",
-                      f".include {Path(netlist).resolve()}",
-                      *circuit,
+                      f".include {cells.resolve()}",
+                      f"Vsupply vdd 0 {vdd:g}",
+                      f"Xfrontend {' '.join(pins)} fll_frontend",
                       ".control",
                       "set num_threads=1",
                       "op",
-                      f"print v({node})",
+                      "print v(xfrontend.vr)",
                       ".endc",
                       ".end",
                       ""])
@@ -403,11 +313,11 @@ def operating_point(header, netlist, workdir, name, temp, circuit, node, vdd):
         ngspice.run(text, workdir, name)
     except ngspice.NgspiceError as error:
         raise LoopError(str(error)) from None
-    log = (Path(workdir) / f"{name}.log").read_text(errors="replace")
-    match = re.search(rf"v\({re.escape(node)}\)\s*=\s*(\S+)", log)
+    log = (workdir / f"{name}.log").read_text(errors="replace")
+    match = re.search(r"v\(xfrontend\.vr\)\s*=\s*(\S+)", log)
     if not match:
-        raise LoopError(f"ngspice printed no v({node}); see {Path(workdir) / name}.log")
-    value = float(match.group(1))
-    if not 0 < value < vdd:
-        raise LoopError(f"{Path(workdir) / name}.sp: v({node}) of {value:g} V lies outside the supply")
-    return value
+        raise LoopError(f"ngspice printed no VR; see {workdir / name}.log")
+    vr = float(match.group(1))
+    if not 0 < vr < vdd:
+        raise LoopError(f"{workdir / name}.sp: VR of {vr:g} V lies outside the supply")
+    return vr

@@ -209,40 +209,37 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        discharge leg takes it at the start of cycle 0. At tt a toggle while locked gave one 351 ns period and
        -2.3% for 4 us going down, and +1.4% and 0.9 us going up.
      - moderate
-     - The held range and its complement leave the phase generator and drive the OTA slices, the VCO's
-       control units and its ring loads, so every block changes range at the same VCO edge. The error after
-       a change is still set by the gap between the two ranges' lock points, 2.7% and 3.5 us to 3.9 us back
-       within 0.5% at tt going down (document "clip-fll RANGE and EN transitions").
-     - transitions testbench at tt and slow; signoff/pending (range_lock_gap)
+     - Open. A phase generator that gives its held range to the integrator and the VCO was built with T2 and
+       withdrawn with it (design note "Phase generator: the clean stop on EN left the loop's start to the
+       operating point").
+     - signoff/pending (phase_gen_clean_stop)
    * - T2
      - EN low clears the counter at once, so CLK_OUT can fall two gate delays after it rose, a runt pulse into
        the converter's logic, and the enable clamp then speeds up the ring.
      - major
-     - EN is only sampled by the synchroniser, so the counter runs on to cycle 0 and stops with CLK_OUT low.
-       EN_LATE from fll_enable_delay rises with EN and falls 1.2 us to 2.2 us after it, and only its fall
-       clears the flops and clamps VCTRL, so the operating point still starts every flop cleared (design note
-       "Phase generator: a late enable clears the flops, EN only stops the counter").
-     - transitions testbench at tt and slow (shortest CLK_OUT high and low times around the EN fall)
+     - Open. The clean stop took the reset off the phase flops, and the loop runs then started from whatever
+       state the operating point gave them: VRS at 0.63 V in one run and VCTRL running away in another (same
+       design note). The phase generator stays as it was until a version that keeps a known start state passes
+       the whole CI.
+     - signoff/pending (phase_gen_clean_stop)
    * - T3
      - Ripple and stability ran at the nominal code, which balances at 7.94 MHz at slow and 12.59 MHz at
        fast, and the two ripple phases were five output periods apart, the same alignment with the sign
        flipped.
      - bench
-     - Supply, ripple and stability run at the trim's first code, and the ripple testbench reads four
-       alignments a quarter output period apart, each over two whole ripple periods by time (design note
-       "Loop: read near 10 MHz at four alignments, the ripple row misses at slow and fast").
+     - Open. Running supply, ripple and stability at the trim's first code, with four ripple alignments a
+       quarter output period apart, waits for loop runs that start near lock at every corner (design note
+       "Loop: shorter runs at L near 0.25 failed at slow").
      - supply_ripple, loop_stability_10m and loop_stability_2m5 rows
    * - T4
      - At slow the trimmed loop locks with VCTRL near 0.42 V, where the OTA's held input error rises steeply
        (2.4 mV at 0.40 V, about 0.5%). The fs and sf device corners had never been run.
      - moderate
      - fs and sf at -40 C and 1.62 V join the crossings, with the held input error at the lock point of a
-       part trimmed to 10 MHz on both ranges. It read 1.16 mV on 10 MHz and 5.06 mV on 2.5 MHz at sf, because
-       Vbal followed the resistor-defined tail while the lock point followed the devices. The OTA tail now
-       comes from a replica of a VCO control unit on VCTRL, so the OTA balances at the lock point, and the
-       held error stays within 0.86 mV at every crossing (doc/crossings.md, section 6; design note
-       "Integrator: a tail from fll_bias left Vbal off the lock point and L uncentred"). The lock point is
-       not raised.
+       part trimmed to 10 MHz on both ranges. At sf it reads 1.16 mV on 10 MHz and 5.06 mV on 2.5 MHz, and
+       at slow 1.81 mV on 2.5 MHz, past 1 mV, so the lock point must rise (wider VCO control and replica
+       units); that change is not made yet and stands in signoff/pending (design note "Integrator: the held
+       input error passes 1 mV at sf, and at slow on 2.5 MHz").
      - integrator_balance testbench through tools/crossings.py, supply_sensitivity row at slow
    * - T5
      - The fixed TC tap rests on the kit card's tc1 of res_xhigh_po, a fit that may be 12% off, about 0.5% of
@@ -257,13 +254,12 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        for two eight-period means to agree to 0.01%.
      - major
      - In part. The meter opens its window from a bound on the tail's bias that counts the loop's wander as
-       noise, the trim's first code is searched on the front end so that every run starts near lock, and the
-       supply testbench is one stepped run. The replica tail and CINT of thirteen units put L between 0.2 and
-       0.3 at every corner and on both ranges. Runs stay planned at a decay of 0.88 a period (63 periods near
-       lock), because at 54 periods the loop's wander of up to 4e-4 at -40 C left the meter no window (design
-       note "Loop: 54-period runs left the meter no window at -40 C"). The switch stays until a whole
-       `.ci/run` shows that accuracy_2m5 and the mismatch samples fit its time.
-     - tests/test_meter.py; stability testbench (fitted L); signoff/pending (loop_cpu_budget, ripple_one_run)
+       noise, the trim's first code is searched on the front end so that every run starts near lock, runs
+       are planned at a decay of 0.88 a period (63 periods near lock), and the supply testbench is one
+       stepped run. With accuracy_2m5 and the mismatch samples in it, the `.ci/run` of commit 8bde987 still
+       ran past 120 minutes, so the switch stays. L is not centred (design note "Loop: shorter runs at L
+       near 0.25 failed at slow").
+     - tests/test_meter.py; signoff/pending (loop_cpu_budget, loop_gain_centred, ripple_one_run)
    * - T7
      - The fine span is 0.90 of the coarse step from 31 to 32 and the largest fine step is 0.109% of C0, both
        from the bottom-plate parasitics of the switched nodes.

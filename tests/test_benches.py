@@ -2,7 +2,6 @@
 # test_benches.py    Loop gain fit, worst picks, run lengths and the flat-TC estimate
 # ----------------------------------------------------------------------------
 
-from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -125,52 +124,3 @@ def test_flat_tc_estimate_carries_the_error_over(monkeypatch, capsys):
     assert float(figures["flat_tc_estimated_signed_err_27c_pct"]) == pytest.approx(0.1, abs=1e-4)
     assert float(figures["flat_tc_estimated_err_pct"]) == pytest.approx(
         abs((1.007 * 0.9987 / 1.0471 - 1) * 100), abs=1e-4)
-
-
-def square_clock(periods, high_share=0.5, start=0.0):
-    """Rising and falling edges of a clock with the given periods."""
-    rises = start + np.concatenate([[0.0], np.cumsum(periods)])
-    falls = rises[:-1] + high_share * np.asarray(periods)
-    return rises, falls
-
-
-def test_range_register_starts_on_10m_and_takes_either_edge():
-    run = loop.Run(vctrl=0.8, periods=60, range_toggles=(2e-6, 6e-6), range_edge="fall")
-    lines = loop.range_driver(run)
-    assert lines[0] == ("Vrange_request range_request 0 pwl(0 0 2e-06 0 2.0002e-06 {vsupply} "
-                        "6e-06 {vsupply} 6.0002e-06 0)")
-    assert "dfrtn" in lines[1]
-    assert "dfrtp" in loop.range_driver(replace(run, range_edge="rise"))[1]
-    with pytest.raises(loop.LoopError, match="10 MHz"):
-        loop.range_driver(replace(run, range_name="2M5"))
-    with pytest.raises(loop.LoopError, match="rise or fall"):
-        loop.range_driver(replace(run, range_edge="middle"))
-
-
-def test_stop_needs_a_delay_and_saves_the_late_enable():
-    run = loop.Run(vctrl=0.8, periods=60, stop_at=3e-6)
-    with pytest.raises(loop.LoopError, match="delay"):
-        loop.enable_driver(run)
-    stopping = replace(run, stop_delay=5e-9)
-    (capacitor,) = [line for line in loop.enable_driver(stopping) if line.startswith("Cstop_delay")]
-    assert float(capacitor.split()[-1]) * 10e3 * np.log(2) == pytest.approx(5e-9)
-    assert "v(xdut.en_late)" in loop.saved(stopping)
-    assert "v(xdut.en_late)" not in loop.saved(loop.Run(vctrl=0.8, periods=60))
-
-
-def test_range_change_reads_against_the_new_period():
-    periods = [100e-9] * 10 + [250e-9] + [404e-9, 401e-9] + [400e-9] * 12
-    rises, _ = square_clock(periods)
-    taken_at = rises[10]
-    transitional, error, back, locked = benches.range_change(rises, taken_at, rises[-1])
-    assert transitional == pytest.approx(250e-9)
-    assert error == pytest.approx(0.01)
-    assert back == pytest.approx(rises[12] - taken_at)
-    assert locked == pytest.approx(400e-9)
-
-
-def test_pulse_widths_keep_whole_pulses_in_the_span():
-    rises, falls = square_clock([100e-9] * 6, high_share=0.4)
-    highs, lows = benches.pulse_widths(rises, falls, 150e-9, 450e-9)
-    assert highs == pytest.approx([40e-9] * 3)
-    assert lows == pytest.approx([60e-9] * 3)

@@ -42,10 +42,12 @@ BENCHES = ["frontend_phases", "frontend_trim", "frontend_leakage", "integrator_g
 # None leaves a side open.
 
 BUDGETS = [
-    ("integrator_balance", "loop_gain_lock_10m",        0.2,  0.3),
-    ("integrator_balance", "loop_gain_lock_2m5",        0.2,  0.3),
+    ("integrator_gain",    "loop_gain_10m",             0.15, 0.3),
+    ("integrator_gain",    "loop_gain_2m5",             0.15, 0.3),
     ("integrator_gain",    "a_db_10m",                  40,   None),
     ("integrator_gain",    "a_db_2m5",                  40,   None),
+    ("integrator_balance", "dv_mv_10m",                 None, 30),
+    ("integrator_balance", "dv_mv_2m5",                 None, 30),
     ("integrator_balance", "held_error_mv_10m",         None, 1),
     ("integrator_balance", "held_error_mv_2m5",         None, 1),
     ("integrator_slew",    "slew_up_mv_10m",            40,   None),

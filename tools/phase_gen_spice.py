@@ -15,10 +15,9 @@ import re
 import sys
 from pathlib import Path
 
-DRIVEN = ["PH_RST_B", "PH_RST", "PH_DCHG_10M", "PH_DCHG_2M5", "PH_SMP", "PH_SMP_B", "CLK_OUT",
-          "RANGE_HELD", "RANGE_HELD_B"]
-PORTS = ["CLK_VCO", "EN", "EN_LATE", "RANGE", "PH_RST_B", "PH_RST", "PH_DCHG_10M",
-         "PH_DCHG_2M5", "PH_SMP", "PH_SMP_B", "CLK_OUT", "EN_B", "RANGE_HELD", "RANGE_HELD_B"]
+DRIVEN = ["PH_RST_B", "PH_RST", "PH_DCHG_10M", "PH_DCHG_2M5", "PH_SMP", "PH_SMP_B", "CLK_OUT"]
+PORTS = ["CLK_VCO", "EN", "RANGE", "PH_RST_B", "PH_RST", "PH_DCHG_10M",
+         "PH_DCHG_2M5", "PH_SMP", "PH_SMP_B", "CLK_OUT", "EN_B", "RANGE_B"]
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 OUTPUT_DRIVER = "sky130_fd_sc_hd__buf_2"
 WIRE_LOAD_FF = 1.5

@@ -13,9 +13,6 @@ set dont_use {-dont_use *__lpflow_* -dont_use *__probe_* -dont_use *__probec_* -
 read_liberty -lib $liberty
 read_slang rtl/fll_phase_gen.sv
 synth -top fll_phase_gen -flatten
-# The held range loads RANGE while EN_LATE clears, which the library has only
-# as a flop with separate set and clear (dfbbp)
-dfflegalize -cell {$_DFFSRE_PNNP_} 01 {t:$_ALDFFE*}
 dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge

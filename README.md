@@ -25,11 +25,10 @@ The loop is made of four analog blocks and one piece of logic, each in its own f
 | block          | file                          | contents                                                   |
 |----------------|-------------------------------|------------------------------------------------------------|
 | fll_frontend   | circuits/fll_frontend.spice   | reset, R0 legs, C0 banks, divider with TC tap, VR and VC samples; drawn in layout/fll_frontend.tcl |
-| fll_integrator | circuits/fll_integrator.spice | 5T OTA with replica tail and load, CINT, RANGE scaling, EN clamp |
-| fll_bias       | circuits/fll_bias.spice       | peaking current reference, floor of the OTA tail           |
+| fll_integrator | circuits/fll_integrator.spice | 5T OTA with replica load, CINT, RANGE scaling, EN clamp    |
+| fll_bias       | circuits/fll_bias.spice       | peaking current reference for the OTA tail                 |
 | fll_vco        | circuits/fll_vco.spice        | replica control source, starved ring, level shifter        |
-| fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT, held range, clean stop |
-| fll_enable_delay | circuits/fll_enable_delay.spice | EN_LATE, released with EN and held about 1.2 to 2.2 us after it |
+| fll_phase_gen  | rtl/fll_phase_gen.sv          | Gray counter, phases with half-period guards, CLK_OUT      |
 | clip_fll       | circuits/clip_fll.spice       | top level                                                  |
 
 The phase generator is synthesised by Yosys to sky130_fd_sc_hd cells (tools/synth_phase_gen.tcl), and
@@ -130,7 +129,6 @@ the run from the predicted start error, as described in section 6.
 | ripple       | command | clean run and four rippled runs at the trim's first code, ripple a quarter output period apart |
 | stability    | command | coarse LSB step (about 1%) on both ranges at the trim's first code, overshoot and fitted L |
 | lock         | deck    | from EN with VCTRL at ground                                    |
-| transitions  | command | no row: RANGE toggled while locked and EN dropped in the CLK_OUT high phase (document "clip-fll RANGE and EN transitions") |
 | frontend_drift | command | front end alone, balance period at -40 C, 27 C and 125 C      |
 
 The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. With those
@@ -193,7 +191,7 @@ with:
 
 `make trim RANGE=10M` (or `RANGE=2M5`) runs the production trim search, `make corners` runs every row at tt, slow
 and fast with the mismatch samples, `make findings` runs the block testbenches of the design review at the three
-corners, `make transitions` runs the RANGE and EN transitions testbench at tt and slow, `make core` draws and signs off the front end, and `make signoff` runs `signoff run` on every
+corners, `make core` draws and signs off the front end, and `make signoff` runs `signoff run` on every
 configuration. `make model` and `make datasheet` are not built yet and say so.
 
 The static trim pins of the loop testbenches are fed through 2 kohm from sources that follow the supply pin, as a

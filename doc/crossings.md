@@ -146,30 +146,5 @@ signoff/clip_fll.toml typ --corner tt` run; the other testbenches were not run a
 
 The error passes 1 mV on 2.5 MHz at slow and on both ranges at sf_cold, where the lock point sits at the bottom of
 the span over which the OTA keeps its gain (design note "Integrator: the held input error passes 1 mV at sf, and
-at slow on 2.5 MHz"). The replica tail of section 6 replaced the fix proposed there, a higher lock point.
-
-## 6. Held input error and L with the replica tail
-
-The OTA tail now comes from a replica of one VCO control unit on VCTRL, so the OTA balances at the lock point at
-every crossing (design note "Integrator: a tail from fll_bias left Vbal off the lock point and L uncentred"). The
-table gives the integrator_balance figures at every case from `python3 tools/crossings.py RUN --benches
-integrator_balance -j 1 --cells CELLS` on the work tree of that change with thirteen CINT units, CELLS being the
-cells.spice of a `signoff sim signoff/clip_fll.toml vco_tuning --corner tt` run. L is the block estimate
-0.8 K_FE k_VCO gm T / C at the lock point with k_VCO = 4, not the loop's fitted L.
-
-| case       | lock point 10 MHz | held error 10 MHz | L 10 MHz | lock point 2.5 MHz | held error 2.5 MHz | L 2.5 MHz |
-|------------|-------------------|-------------------|----------|--------------------|--------------------|-----------|
-| tt         | 0.803 V           | +0.05 mV          | 0.272    | 0.800 V            | +0.05 mV           | 0.270     |
-| slow       | 0.433 V           | -0.12 mV          | 0.266    | 0.412 V            | -0.37 mV           | 0.271     |
-| fast       | 1.226 V           | +0.28 mV          | 0.268    | 1.253 V            | +0.30 mV           | 0.251     |
-| ss_cold    | 0.462 V           | -0.06 mV          | 0.285    | 0.444 V            | -0.12 mV           | 0.291     |
-| ff_hot_low | 0.831 V           | +0.15 mV          | 0.201    | 0.855 V            | +0.16 mV           | 0.190     |
-| ss_rc_low  | 0.724 V           | +0.06 mV          | 0.295    | 0.719 V            | +0.06 mV           | 0.293     |
-| ff_rc_high | 0.879 V           | +0.05 mV          | 0.251    | 0.878 V            | +0.05 mV           | 0.249     |
-| fs_cold    | 0.672 V           | -0.02 mV          | 0.282    | 0.649 V            | -0.03 mV           | 0.294     |
-| sf_cold    | 0.430 V           | -0.12 mV          | 0.283    | 0.407 V            | -0.86 mV           | 0.264     |
-
-The held error stays within 1 mV at every case on both ranges, so the lock point is not raised. The worst case is
-sf_cold on 2.5 MHz, where the single slice at 0.41 V works near the bottom of its input range. The block estimate of
-L at ff_hot_low on 2.5 MHz, 0.190, is the one value below 0.2. The other testbenches were not run at the crossings
-on this change.
+at slow on 2.5 MHz"). The fix, a higher lock point from wider VCO control and replica units, is not made yet and
+stands in signoff/pending.

@@ -24,6 +24,7 @@ state, because the operating point cannot tell EN low at power-up from EN just f
 counter reaches cycle 0 with the reset on within one output period of EN low, but a run that starts 0.2 ns before
 EN rises never gets that period.
 
-Fix, made later. The immediate clear is kept for the operating point and power-up, and the clean stop is added
-beside it: a late enable from its own analog block clears the flops, and EN only stops the counter (design note
-"Phase generator: a late enable clears the flops, EN only stops the counter").
+Fix, not yet made. Keep the immediate clear for the operating point and power-up and add the clean stop beside
+it, for example a reset that EN clears only while the counter is already stopped, or start every loop run with EN
+low for one output period with the clamp held off, and run the whole CI on it before it lands. The phase generator
+stays as it was (immediate clear on EN low, RANGE from the pin), and T1 and T2 stand in signoff/pending.
