@@ -9,7 +9,7 @@ and clamps VCTRL. Block and loop runs of the single changes had passed:
 | testbench (signoff sim, work tree of the change)        | before (commit 9480124)            | with the change                    |
 |---------------------------------------------------------|------------------------------------|------------------------------------|
 | integrator_balance, held error at the VCO's lock point  | -1.84 mV (slow, 2.5 MHz), +2.63 mV (fast) | within 0.86 mV at every crossing, sf_cold included |
-| stability, fitted L (tt, slow, fast)                    | 0.17 / 0.15 / 0.27 on 10 MHz       | 0.24 / 0.23 / 0.30 on 10 MHz, 0.22 / 0.27 / 0.27 on 2.5 MHz |
+| stability, fitted L (tt with fourteen CINT units, slow and fast with thirteen) | 0.17 / 0.15 / 0.27 on 10 MHz       | 0.24 / 0.23 / 0.30 on 10 MHz, 0.22 / 0.27 / 0.27 on 2.5 MHz |
 | lock, time from EN (tt, slow, fast)                     | 4.19 / 4.00 / 4.43 us              | 3.15 / 3.29 / 3.70 us              |
 | supply, slow                                            | 1.371 %/V                          | 0.839 %/V                          |
 | ripple, worst alignment (slow, fast)                    | 0.526% / 0.338%                    | 0.359% / 0.117%                    |
