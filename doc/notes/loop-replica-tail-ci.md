@@ -36,3 +36,10 @@ Fix, not yet made. The product stays as at commit 9480124, and the three changes
 attempt, one at a time with a whole CI each: the late enable first, with the vco_tuning testbench on its ports;
 then the replica tail with a minimum tail that keeps the down-slew near its former rate above the lock point, with
 the 2.5 MHz stability run at fast and the supply run at slow as its first checks.
+
+Two smaller failures came on the way, each with its own note in those commits. Runs planned at a decay of 0.8
+(54 periods) left the meter no window in the ripple's clean run at slow, where the locked period wanders by up to
+4e-4 over some 20 periods, so the plan went back to 0.88 (design note "Loop: 54-period runs left the meter no window
+at -40 C"). With the replica off while EN is low, every near-lock run first charged the tail for about 200 ns and
+pulled the held VIN down by 45 mV through the input pairs, so the runs started 2.3% off until IBIAS was started from
+an operating point.
