@@ -4,7 +4,9 @@ Commits 4aeabd1 to a274249 made three changes together. The OTA tail came from a
 on VCTRL, so the OTA balanced at the lock point at every corner, with CINT cut from eighteen units to thirteen to
 put L near 0.25. Loop runs started IBIAS from an operating point. The phase generator gave its held range to the
 integrator and the VCO and stopped cleanly on EN, with a late enable (fll_enable_delay) that alone clears the flops
-and clamps VCTRL. Block and loop runs of the single changes had passed:
+and clamps VCTRL. Block and loop runs of the single changes had passed. The integrator_balance figures are
+schematic; every loop figure here, in this table and from the CI run below, is on the extracted core (the front end
+from its extracted layout, the other blocks from their schematics).
 
 | testbench (signoff sim, work tree of the change)        | before (commit 9480124)            | with the change                    |
 |---------------------------------------------------------|------------------------------------|------------------------------------|
