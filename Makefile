@@ -39,7 +39,7 @@ typ: build
 
 # Every row at tt, slow and fast, with the mismatch samples
 corners: build
-	CLIPFLL_FULL=1 signoff run $(CONFIG)
+	signoff run $(CONFIG)
 
 trim: build
 	@case "$(RANGE)" in \

@@ -19,6 +19,9 @@ Rtc0 tc0_source tc0 {trim_ohms}
 * EN is low until enable_at, which holds VCTRL at ground
 .ic v(xdut.vctrl)=0 v(xdut.xvco.ring1)=0
 
+* KLU reads about 120 ppm high, far inside the 0.5% of the lock tolerance
+.option klu
+
 .control
 set num_threads=1
 save v(clk_out) v(xdut.vctrl)

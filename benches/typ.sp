@@ -20,19 +20,22 @@ Rtc0 tc0_source tc0 {trim_ohms}
 * Start near lock, with the held samples at the divider ratio
 .ic v(xdut.vctrl)={vctrl_start} v(xdut.vin)={0.616*vsupply} v(xdut.xvco.ring1)=0
 
+* KLU reads about 120 ppm high, far inside the 5% of the typical rows
+.option klu
+
 .control
 set num_threads=1
 save v(clk_out) i(vsupply)
 
-* 10 MHz range, 80 periods: from about 2% off at L near 0.19 the loop needs some 36
-* periods before the meter's 32-period window
-tran 1n 8u 0 0.25n
+* 10 MHz range, 60 periods: from about 2% off the meter's window may open at its
+* 18-period floor when the mean is read to 0.25%
+tran 1n 6u 0 0.25n
 write typ_10m.raw v(clk_out) i(vsupply)
 
 * 2.5 MHz range
 alterparam range_2m5=1
 reset
-tran 4n 32u 0 0.5n
+tran 4n 24u 0 0.5n
 write typ_2m5.raw v(clk_out) i(vsupply)
 .endc
 .end

@@ -26,20 +26,10 @@ SUPPLY_STEP_ERROR = 0.03
 RIPPLE_ALIGNMENTS = (0.0, 0.25, 0.5, 0.75)
 RIPPLE_PERIODS = 2
 
-# Runs beyond CI's time
-# With the 2.5 MHz accuracy runs and the five mismatch samples, the whole
-# .ci/run of commit 8bde987 ran past CI's 120 minutes, because the samples
-# start last. They run only where FULL_SWITCH is set (make corners sets it).
-FULL_SWITCH = "CLIPFLL_FULL"
-
 # Stability run
 STEP_TAIL_PERIODS = 30
 STEP_SPAN = 8
 STEP_DRIFT_SHARE = 0.05
-
-
-class NotRun(RuntimeError):
-    pass
 
 
 def worst_slope_pct_per_v(points):
@@ -76,25 +66,24 @@ def corner():
 # ----------------------------------------------------------------------------
 
 def chained(trimmed, best, starter, vdd, temp, name):
-    """A run at new conditions from the trimmed code, started where the loop is predicted to lock."""
+    """A run at new conditions from the trimmed code, started where the loop is predicted to lock.
+
+    It keeps the meter bound and solver of the trim's runs.
+    """
     expected = trimmed.frequency_hz
-    return loop.Run(vctrl=starter.start(vdd, temp, expected), periods=loop.run_periods(design.START_ERROR),
+    bound = trimmed.run.bound
+    return loop.Run(vctrl=starter.start(vdd, temp, expected),
+                    periods=loop.run_periods(design.START_ERROR, bound=bound),
                     range_name=trimmed.run.range_name, coarse=best.coarse, fine=best.fine, vdd=vdd,
-                    temp=temp, expected_hz=expected, vin=starter.vin(vdd, temp), name=name)
+                    temp=temp, expected_hz=expected, vin=starter.vin(vdd, temp), name=name,
+                    bound=bound, solver=trimmed.run.solver)
 
 
 def accuracy(args, header, netlist, workdir):
     vdd, _ = corner()
-    if not os.environ.get(FULL_SWITCH):
-        if os.environ.get("SIGNOFF_SEED"):
-            raise NotRun(f"mismatch sample {os.environ['SIGNOFF_SEED']} not run: the samples run only with "
-                         f"{FULL_SWITCH}=1 (make corners), because CI's time does not hold them")
-        if args.range_name == "2M5":
-            raise NotRun(f"2.5 MHz accuracy not run: it runs only with {FULL_SWITCH}=1 (make corners), "
-                         "because CI's time does not hold it")
     target = design.TARGET_HZ[args.range_name]
     best, steps, trimmed, starter = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
-                                                             netlist, restore_tc=True)
+                                                             netlist, restore_tc=True, bench="accuracy")
 
     def measure(temp):
         if vdd == trim.TRIM_VDD and temp == trim.TRIM_TEMP:
@@ -150,15 +139,17 @@ def flat_tc_estimate(range_name, vdd, errors, header, netlist, workdir):
 def supply(args, header, netlist, workdir):
     """Locked frequency at each supply point of one run at the trim's first code, and the worst slope."""
     _, temp = corner()
+    settings = design.chain("supply")
+    bound = settings["bound"]
     (coarse, fine), expected, _ = trim.first_code("10M", workdir / "trim", header, netlist)
     starter = loop.Starter(header, netlist, Path(workdir), "10M")
-    lengths = [loop.run_periods(design.START_ERROR)] + \
-              [loop.run_periods(SUPPLY_STEP_ERROR)] * (len(SUPPLY_POINTS) - 1)
+    lengths = [loop.run_periods(design.START_ERROR, bound=bound)] + \
+              [loop.run_periods(SUPPLY_STEP_ERROR, bound=bound)] * (len(SUPPLY_POINTS) - 1)
     ends = np.cumsum(lengths) / expected
     first, *later = SUPPLY_POINTS
     run = loop.Run(vctrl=starter.start(first, temp, expected), periods=sum(lengths), coarse=coarse,
                    fine=fine, vdd=first, temp=temp, expected_hz=expected, vin=starter.vin(first, temp),
-                   supply_steps=tuple(zip(ends[:-1], later)), name="supply_steps")
+                   supply_steps=tuple(zip(ends[:-1], later)), name="supply_steps", **settings)
     time, signals, _ = loop.trace(run, workdir, header, netlist)
     points = []
     # The deck's stop time is rounded, so the last segment ends with the record
@@ -166,7 +157,7 @@ def supply(args, header, netlist, workdir):
     for vdd, start, end in zip(SUPPLY_POINTS, [0.0, *ends[:-1]], ends):
         if start:
             start += design.SUPPLY_RAMP_S
-        measured = meter.measure_between(time, signals["v(clk_out)"], vdd, start, end)
+        measured = meter.measure_between(time, signals["v(clk_out)"], vdd, start, end, tolerance=bound)
         points.append((vdd, measured.frequency_hz))
         print(f"f_{label(vdd, 'v')}_mhz = {measured.frequency_hz / 1e6:.6f}")
         print(f"window_{label(vdd, 'v')}_us = {measured.window_start_s * 1e6:.4f}")
@@ -200,10 +191,12 @@ def first_code_run(range_name, header, netlist, workdir, periods_for, even=False
 def ripple(args, header, netlist, workdir):
     """Worst mean shift over the ripple's alignments to the loop cycle, each over whole ripple periods."""
     span = RIPPLE_PERIODS / design.RIPPLE_HZ
+    settings = design.chain("ripple")
+    bound = settings["bound"]
     clean = first_code_run("10M", header, netlist, workdir,
                            lambda expected: loop.run_periods(design.START_ERROR,
-                                                             round(1.1 * span * expected)),
-                           name="clean")
+                                                             round(1.1 * span * expected), bound),
+                           name="clean", **settings)
     alignments = {f"align{round(share * 100)}": share * design.RIPPLE_HZ / clean.expected_hz
                   for share in RIPPLE_ALIGNMENTS}
     runs = [clean] + [replace(clean, name=name, ripple_pp=design.RIPPLE_PP_V, ripple_phase=phase)
@@ -211,7 +204,7 @@ def ripple(args, header, netlist, workdir):
     traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist)
                                 for run in runs])
     time, signals, _ = traces[0]
-    settled = meter.measure(time, signals["v(clk_out)"], clean.vdd)
+    settled = meter.measure(time, signals["v(clk_out)"], clean.vdd, tolerance=bound)
     start, end = settled.window_start_s, settled.window_start_s + span
     reference = meter.mean_frequency_by_time(time, signals["v(clk_out)"], clean.vdd, start, end)
     shifts = []
@@ -275,11 +268,12 @@ def fitted_loop_gain(after, level_after, periods=12, shares=101):
 def stability(args, header, netlist, workdir):
     """Overshoot after a coarse LSB step (about 1%, twenty times the ripple) on both ranges."""
     runs = []
+    settings = design.chain("stability")
     for range_name in ("10M", "2M5"):
-        settle = loop.settle_periods(design.START_ERROR) + 2 * STEP_SPAN
+        settle = loop.settle_periods(design.START_ERROR, settings["bound"]) + 2 * STEP_SPAN
         runs.append(first_code_run(range_name, header, netlist, workdir,
                                    lambda expected, settle=settle: settle + STEP_TAIL_PERIODS,
-                                   even=True, name=f"stability_{range_name.lower()}"))
+                                   even=True, name=f"stability_{range_name.lower()}", **settings))
         runs[-1].lsb_toggle_at = settle / runs[-1].expected_hz
     traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist)
                                 for run in runs])
@@ -312,7 +306,7 @@ def typ_post(args):
     vdd = _vdd(args)
     for tag in ("10m", "2m5"):
         time, traces = _clock(f"typ_{tag}.raw", ("v(clk_out)", "i(vsupply)"))
-        measured = meter.measure(time, traces["v(clk_out)"], vdd)
+        measured = meter.measure(time, traces["v(clk_out)"], vdd, tolerance=design.BIAS_BOUND["typ"])
         current = -meter.window_mean(time, traces["i(vsupply)"], measured)
         print(f"f_{tag}_mhz = {measured.frequency_hz / 1e6:.6f}")
         print(f"idd_{tag}_ua = {current * 1e6:.3f}")
@@ -322,7 +316,7 @@ def lock_post(args):
     """Final frequency and the time from EN until every period stays within tolerance of it."""
     vdd = _vdd(args)
     time, traces = _clock("lock.raw")
-    final = meter.measure(time, traces["v(clk_out)"], vdd)
+    final = meter.measure(time, traces["v(clk_out)"], vdd, tolerance=design.BIAS_BOUND["lock"])
     settled = meter.lock_time(final.edges_s, final.period_s, args.tolerance, args.enable_at)
     print(f"f_10m_mhz = {final.frequency_hz / 1e6:.6f}")
     print(f"time_us = {settled * 1e6:.4f}")
@@ -352,7 +346,7 @@ def main(argv=None):
         header, netlist, workdir = trim.signoff_paths()
         benches[args.bench](args, header, netlist, workdir)
     except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError, vco.VcoError,
-            frontend.BalanceError, NotRun) as error:
+            frontend.BalanceError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

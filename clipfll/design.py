@@ -38,6 +38,33 @@ START_ERROR    = 0.006
 RUN_MARGIN_PERIODS = 4
 CONTINUATIONS  = 1
 
+# Meter bound and solver of each testbench
+# A row is read to about a twentieth of its limit, never finer than 1e-4: the
+# meter's window opens once a settling tail can bias the mean by less than the
+# bound. KLU reads about 120 ppm high and spreads by about 170 ppm, so it runs
+# only where a twentieth of the limit lies above that. The runs of one chain (a
+# trim and every run started from it) share one bound and one solver, so the
+# offset of the solver cancels.
+BIAS_BOUND = {"typ":       2.5e-3,
+              "lock":      2.5e-4,
+              "trim":      1e-4,
+              "accuracy":  5e-4,
+              "supply":    1e-4,
+              "ripple":    1.5e-4,
+              "stability": 1e-4}
+SOLVER     = {"typ":       "klu",
+              "lock":      "klu",
+              "trim":      "sparse",
+              "accuracy":  "klu",
+              "supply":    "sparse",
+              "ripple":    "sparse",
+              "stability": "klu"}
+
+
+def chain(bench):
+    """Meter bound and solver of a testbench's runs, as keywords of loop.Run."""
+    return {"bound": BIAS_BOUND[bench], "solver": SOLVER[bench]}
+
 # Loop run
 TRAN_STEP_S    = 1e-9
 MAX_STEP_S     = {"10M": 0.25e-9, "2M5": 0.5e-9}

@@ -49,6 +49,8 @@ class Run:
     name: str = "loop"
     expected_hz: float | None = None
     vin: float | None = None
+    bound: float = meter.SETTLE_TOLERANCE
+    solver: str = "sparse"
 
 
 @dataclass
@@ -62,14 +64,17 @@ class Result:
     raw_path: Path
 
 
-def settle_periods(step):
-    """Output periods for a start |step| off in ln f until the meter's window may open."""
-    return meter.opening_periods(step, design.DECAY_PLAN)
+SOLVERS = ("sparse", "klu")
 
 
-def run_periods(step, window=meter.WINDOW):
+def settle_periods(step, bound=meter.SETTLE_TOLERANCE):
+    """Output periods for a start |step| off in ln f until the meter's window may open at bound."""
+    return meter.opening_periods(step, design.DECAY_PLAN, tolerance=bound)
+
+
+def run_periods(step, window=meter.WINDOW, bound=meter.SETTLE_TOLERANCE):
     """Output periods for a run whose start is |step| off in ln f: settling, the test spans and the window."""
-    return settle_periods(step) + window + design.RUN_MARGIN_PERIODS
+    return settle_periods(step, bound) + window + design.RUN_MARGIN_PERIODS
 
 
 def tc_netlist(netlist, workdir):
@@ -141,9 +146,13 @@ def deck(run, header, netlist):
               "coarse": run.coarse, "fine": run.fine,
               "enable_at": design.ENABLE_AT_S, "ripple_pp": run.ripple_pp,
               "ripple_hz": run.ripple_hz, "ripple_delay": run.ripple_phase / run.ripple_hz}
+    if run.solver not in SOLVERS:
+        raise LoopError(f"{run.name}: solver {run.solver!r} is not one of {', '.join(SOLVERS)}")
     lines = [f"clip_fll loop run {run.name}", f".include {header}"]
     if run.temp is not None:
         lines.append(f".temp {run.temp:g}")
+    if run.solver == "klu":
+        lines.append(".option klu")
     lines += [f".param {name}={value:g}" for name, value in params.items()]
     lines += [f".include {netlist}",
               f".include {HARNESS}",
@@ -205,7 +214,7 @@ def simulate(run, workdir, header, netlist, restore_tc=False):
         runs += 1
         (time, traces), raw_path = _run_once(run, workdir, header, cells)
         try:
-            measured = meter.measure(time, traces["v(clk_out)"], run.vdd, run.window)
+            measured = meter.measure(time, traces["v(clk_out)"], run.vdd, run.window, run.bound)
             break
         except meter.ShortWindow as error:
             if runs > design.CONTINUATIONS:
@@ -215,7 +224,7 @@ def simulate(run, workdir, header, netlist, restore_tc=False):
             last_hz = 1.0 / float(np.diff(edges[-9:]).mean()) if len(edges) > 9 else None
             dip = start_dip(run, time, traces["v(xdut.vctrl)"])
             run = replace(run, vctrl=float(traces["v(xdut.vctrl)"][-1]) + dip, name=f"{run.name}_more",
-                          periods=run_periods(design.START_ERROR), expected_hz=last_hz)
+                          periods=run_periods(design.START_ERROR, bound=run.bound), expected_hz=last_hz)
         except meter.MeterError as error:
             raise LoopError(f"{run.name}: {error}") from None
     current = -meter.window_mean(time, traces["i(vsupply)"], measured)

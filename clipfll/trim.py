@@ -140,12 +140,14 @@ def first_code(range_name, workdir, header, netlist, restore_tc=False):
 
 
 def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, starter=None,
-                        runs=MAX_RUNS):
+                        runs=MAX_RUNS, bench="trim"):
     """The trim at 27 C and 1.8 V; returns the best step, all steps, its loop result and the starter.
 
     The search stops at the code within GOOD_ENOUGH of the target, or where
-    the next predicted code was run already.
+    the next predicted code was run already. Its runs take the meter bound and
+    solver of bench, whose chain they start.
     """
+    settings = design.chain(bench)
     target = design.TARGET_HZ[range_name]
     starter = starter or loop.Starter(header, netlist, Path(workdir), range_name, restore_tc)
     first, balance_hz, slope = first_code(range_name, workdir, header, netlist, restore_tc)
@@ -156,9 +158,9 @@ def trim_on_transistors(range_name, workdir, header, netlist, restore_tc=False, 
         expected = last["frequency"] * capacitance(*last["code"]) / capacitance(coarse, fine)
         step = PREDICTION_SHARE * abs(math.log(expected / last["frequency"])) + design.START_ERROR
         run = loop.Run(vctrl=starter.start(TRIM_VDD, TRIM_TEMP, expected),
-                       periods=loop.run_periods(step), range_name=range_name, coarse=coarse,
-                       fine=fine, vdd=TRIM_VDD, temp=TRIM_TEMP, expected_hz=expected,
-                       vin=starter.vin(TRIM_VDD, TRIM_TEMP), name=f"trim{len(results) + 1}")
+                       periods=loop.run_periods(step, bound=settings["bound"]), range_name=range_name,
+                       coarse=coarse, fine=fine, vdd=TRIM_VDD, temp=TRIM_TEMP, expected_hz=expected,
+                       vin=starter.vin(TRIM_VDD, TRIM_TEMP), name=f"trim{len(results) + 1}", **settings)
         result = loop.simulate(run, workdir, header, netlist, restore_tc)
         starter.learn(result)
         results[(coarse, fine)] = result

@@ -68,6 +68,37 @@ def test_run_length_follows_the_step():
     assert loop.run_periods(1e-2, window=40) == loop.run_periods(1e-2) + 8
 
 
+def test_run_length_follows_the_bound():
+    # From a start 0.6% off at a decay of 0.88, 27 periods at 1e-4 and the 18-period floor at 5e-4
+    assert loop.run_periods(0.006) == 27 + meter.WINDOW + design.RUN_MARGIN_PERIODS
+    assert loop.run_periods(0.006, bound=5e-4) == 18 + meter.WINDOW + design.RUN_MARGIN_PERIODS
+    bounds = (1e-4, 1.5e-4, 5e-4, 2.5e-3)
+    lengths = [loop.run_periods(0.02, bound=bound) for bound in bounds]
+    assert lengths == sorted(lengths, reverse=True)
+
+
+@pytest.mark.parametrize("solver, line", [("klu", True), ("sparse", False)])
+def test_deck_names_its_solver(solver, line):
+    run = loop.Run(vctrl=0.8, periods=20, solver=solver)
+    text = loop.deck(run, "header.spice", "cells.spice")
+    assert (".option klu" in text.splitlines()) is line
+
+
+def test_deck_refuses_an_unknown_solver():
+    with pytest.raises(loop.LoopError, match="solver"):
+        loop.deck(loop.Run(vctrl=0.8, periods=20, solver="gmres"), "header.spice", "cells.spice")
+
+
+def test_chained_run_keeps_the_trim_bound_and_solver():
+    trimmed = SimpleNamespace(frequency_hz=10e6, run=loop.Run(vctrl=0.8, periods=54, range_name="10M",
+                                                              bound=5e-4, solver="klu"))
+    best = SimpleNamespace(coarse=30, fine=20)
+    starter = SimpleNamespace(start=lambda vdd, temp, f: 0.7, vin=lambda vdd, temp: 1.1)
+    run = benches.chained(trimmed, best, starter, 1.62, -40.0, "cold")
+    assert (run.bound, run.solver) == (5e-4, "klu")
+    assert run.periods == loop.run_periods(design.START_ERROR, bound=5e-4)
+
+
 def test_tuning_line_through_two_points():
     # f = 40 MHz exp(-3 (v - 0.8)), so 10 MHz sits ln(4)/3 above 0.8 V
     freqs = [40e6 * np.exp(-3 * (v - 0.8)) for v in (0.8, 0.84)]
