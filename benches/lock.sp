@@ -25,7 +25,10 @@ Rtc0 tc0_source tc0 {trim_ohms}
 .control
 set num_threads=1
 save v(clk_out) v(xdut.vctrl)
-tran 1n 11u 0 0.25n
+
+* The meter's window reads the final frequency to 0.025% by 8.86 us at slow, the
+* latest corner, in the KLU run of commit 98a3691
+tran 1n 9.5u 0 0.25n
 write lock.raw v(clk_out) v(xdut.vctrl)
 .endc
 .end

@@ -14,7 +14,7 @@ from collections import defaultdict
 from pathlib import Path
 
 TICKS = os.sysconf("SC_CLK_TCK")
-FOLDER = re.compile(r"/build/signoff/([^/]+)/spec/([^/]+)/([^/]+)")
+FOLDER = re.compile(r"^build/signoff/([^/]+)/spec/([^/]+)/([^/]+)")
 
 
 def ngspice_processes():
@@ -35,17 +35,21 @@ def ngspice_processes():
     return found
 
 
-def where(folder):
-    """Configuration, testbench and corner (with its sample) of a signoff run folder, or None."""
-    match = FOLDER.search(folder)
+def where(folder, root):
+    """Configuration, testbench and corner (with its sample) of a signoff run folder under root, or None."""
+    try:
+        inside = Path(folder).relative_to(root).as_posix()
+    except ValueError:
+        return None
+    match = FOLDER.search(inside)
     if not match:
         return None
     config, bench, point = match.groups()
     return config.replace(".sim.", ":"), bench, point
 
 
-def sample(out, every):
-    """Record the CPU of every ngspice run until SIGTERM, rewriting out each minute."""
+def sample(out, every, root):
+    """Record the CPU of every ngspice run under root until SIGTERM, rewriting out each minute."""
     seen = {}
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(True))
@@ -53,7 +57,7 @@ def sample(out, every):
     written = time.monotonic()
     while not stop:
         for pid, start, cpu, folder in ngspice_processes():
-            place = where(folder)
+            place = where(folder, root)
             if place:
                 seen[(pid, start)] = (*place, cpu)
         if time.monotonic() - written > 60:
@@ -96,11 +100,12 @@ def main(argv=None):
     parser.add_argument("csv")
     parser.add_argument("--every", type=float, default=2.0, help="seconds between samples")
     parser.add_argument("--report", action="store_true", help="print the sums of a finished record")
+    parser.add_argument("--root", default=".", help="project whose runs are sampled")
     args = parser.parse_args(argv)
     if args.report:
         report(args.csv)
     else:
-        sample(args.csv, args.every)
+        sample(args.csv, args.every, Path(args.root).resolve())
     return 0
 
 
