@@ -16,6 +16,7 @@ SETTLE_PROBES    = 3
 SETTLE_TOLERANCE = 1e-4
 DECAY_FLOOR      = 0.75
 NOISE_FACTOR     = 2.0
+QUIET_SHARE      = 0.25
 SCATTER_LIMIT    = 5e-4
 WINDOW           = 32
 HYSTERESIS       = 0.1
@@ -134,16 +135,16 @@ def scatter(periods, span=SETTLE_SPAN, longest=WINDOW):
 
 
 def window_bias(periods, start, span=SETTLE_SPAN, probes=SETTLE_PROBES, window=WINDOW,
-                floor=DECAY_FLOOR, noise=None):
+                floor=DECAY_FLOOR, noise=None, quiet=0.0):
     """Bound on the bias of the window mean from start by a settling tail, and the decay it assumes.
 
     Each probe is the mean of span periods before the window, taken as its
     offset from the window mean. A tail e r**n offsets the nearest probe by
     e (C - A) and the window mean by e A, so the bias is the probe's offset
     times bias_factor(r). The decay is read from neighbouring probes that
-    stand clear of the scatter, and never taken below floor. Clear probes
-    that do not fall towards the window with one sign read as no decay at
-    all, so a drift is refused.
+    stand clear of the scatter (and of quiet), and never taken below floor.
+    Clear probes that do not fall towards the window with one sign read as
+    no decay at all, so a drift is refused.
     """
     periods = np.asarray(periods, dtype=float)
     if start < span * probes or start + window > len(periods):
@@ -153,7 +154,7 @@ def window_bias(periods, start, span=SETTLE_SPAN, probes=SETTLE_PROBES, window=W
         noise = scatter(periods, span)
     mean = periods[start:start + window].mean()
     offsets = [periods[start - span * (k + 1):start - span * k].mean() / mean - 1 for k in range(probes)]
-    level = NOISE_FACTOR * noise
+    level = max(NOISE_FACTOR * noise, quiet)
     decay = floor
     for probe in range(probes - 1):
         near, far = offsets[probe], offsets[probe + 1]
@@ -174,7 +175,11 @@ def settled_window(periods, span=SETTLE_SPAN, probes=SETTLE_PROBES, window=WINDO
 
     The loop's own wander scatters span means by up to about 3e-4, so a
     record that scatters by more than SCATTER_LIMIT is not a settled loop
-    and fails outright.
+    and fails outright. A short record's line absorbs part of that wander,
+    and a second-order loop overshoots with the other sign, so probes within
+    QUIET_SHARE of the tolerance also count as noise. A tail decaying by
+    0.99 a period could hide there and bias the mean by 1.2 times the
+    tolerance, but the loop's own slow pole decays by less than 0.9.
     """
     periods = np.asarray(periods, dtype=float)
     noise = scatter(periods, span)
@@ -182,7 +187,8 @@ def settled_window(periods, span=SETTLE_SPAN, probes=SETTLE_PROBES, window=WINDO
         raise MeterError(f"the {span}-period means scatter by {noise:.1e} about their line, more than "
                          f"the {SCATTER_LIMIT:.0e} of a settled loop")
     for start in range(span * probes, len(periods) - window + 1):
-        bound, decay = window_bias(periods, start, span, probes, window, floor, noise)
+        bound, decay = window_bias(periods, start, span, probes, window, floor, noise,
+                                   QUIET_SHARE * tolerance)
         if bound < tolerance:
             return start, bound, decay
     return None

@@ -189,6 +189,28 @@ def test_slow_tail_is_refused_under_jitter():
     assert meter.settled_window(periods) is None
 
 
+def test_slow_tail_is_refused_at_a_looser_tolerance():
+    # r = 0.97 leaves at least 1.6e-3 in every window, against 5e-4
+    assert meter.settled_window(tail(1.5e-2, 0.97, noise=1e-4), tolerance=5e-4) is None
+
+
+def overshooting_record():
+    """A start 0.1% short, an overshoot of 1.2e-4 that changes sign, then a settled loop."""
+    offsets = np.concatenate([np.full(6, -1e-3), np.full(6, 1.2e-4), np.full(6, 2.6e-5), np.zeros(40)])
+    return 100e-9 * (1 + offsets + np.random.default_rng(3).normal(0.0, 2e-5, len(offsets)))
+
+
+def test_overshoot_within_a_quarter_of_the_tolerance_is_noise():
+    start, bound, _ = meter.settled_window(overshooting_record(), tolerance=5e-4)
+    assert start == meter.SETTLE_SPAN * meter.SETTLE_PROBES
+    assert bound < 5e-4
+
+
+def test_overshoot_past_a_quarter_of_the_tolerance_waits():
+    start, _, _ = meter.settled_window(overshooting_record(), tolerance=1e-4)
+    assert start > meter.SETTLE_SPAN * meter.SETTLE_PROBES
+
+
 def test_drift_towards_the_window_reads_no_decay():
     periods = 100e-9 * (1 + 2e-5 * np.arange(90))
     bound, decay = meter.window_bias(periods, 30, noise=0.0)

@@ -131,16 +131,33 @@ the run from the predicted start error, as described in section 6.
 | lock         | deck    | from EN with VCTRL at ground                                    |
 | frontend_drift | command | front end alone, balance period at -40 C, 27 C and 125 C      |
 
-The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. With those
-samples and accuracy_2m5 in it, the `.ci/run` of commit 8bde987 ran past CI's 120 minutes, because signoff starts
-the samples after every other job and each is a chain of loop runs. They therefore run only when CLIPFLL_FULL is
-set, as `make corners` sets it; in CI they exit with that reason, and their rows stand in signoff/pending.
+The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. signoff starts
+the samples after every other job, and each sample is a chain of a front-end balance search, one or two trim runs
+and two temperature runs side by side. Every row runs in every `signoff run`, CI's included, and no switch in the
+product decides what CI runs.
 
 ### 4.1 Frequency meter
 
 The frequency meter (clipfll/meter.py) finds the rising edges of CLK_OUT at VDD/2 with linear interpolation and
 returns the mean of 32 periods. The window opens at the first period from which a settling tail can no longer
-bias that mean by more than 0.01%.
+bias that mean by more than the testbench's bound.
+
+Each testbench reads its row to about a twentieth of the row's limit, and never finer than 0.01%. The accuracy
+testbenches and the runs of the stability, lock and typ testbenches also use ngspice's KLU solver, which reads
+about 120 ppm higher than the default solver with a spread of about 170 ppm (design review, fourth round), so it
+serves only rows whose twentieth lies above that. Every run of one chain, a trim and the runs started from its
+code, keeps the same bound and solver, so the solver's offset cancels in the accuracy errors. The bounds and
+solvers are these (clipfll/design.py).
+
+| testbench    | row's limit          | bias bound | solver  | periods from a start 0.6% off |
+|--------------|----------------------|------------|---------|-------------------------------|
+| typ          | 5% about 10 MHz      | 0.25%      | KLU     | 54                            |
+| lock         | 0.5% lock tolerance  | 0.025%     | KLU     | one 9.5 us deck               |
+| trim         | 0.1%                 | 0.01%      | default | 63                            |
+| accuracy_10m, accuracy_2m5 | 1.0%, 1.2% | 0.05%     | KLU     | 54                            |
+| supply       | 0.4 %/V over 0.18 V  | 0.01%      | default | 63 in the first segment       |
+| ripple       | 0.3%                 | 0.015%     | default | 50, with a 22-period read     |
+| stability    | 20% of the step      | 0.01%      | KLU     | 43 before the step            |
 
 A tail that is e at the window's first period and decays by r a period biases the 32-period mean by e A(r),
 with A(r) = (1 - r^32) / (32 (1 - r)), about e / (32 (1 - r)). The tail itself is read from three probes, the
@@ -200,9 +217,10 @@ testbench steps keep their kit inverters.
 
 A loop run starts with VCTRL at the value that the VCO block alone needs for the expected frequency at the run's
 supply and temperature (clipfll/vco.py), plus the offset between the locked loop and the VCO block learnt from the
-run before. Its length is the number of periods after which the meter's window may open from the predicted start
-error at a decay of 0.88 a period, the window and four periods of margin (63 periods from a start 0.6% off). A
-run that still ends before its window is continued once from its final state.
+run before. Its length is the number of periods after which the meter's window may open at the testbench's bound
+from the predicted start error at a decay of 0.88 a period, the window and four periods of margin (63 periods from
+a start 0.6% off at 0.01%, 54 at 0.05%). A run that still ends before its window is continued once from its final
+state.
 
 ## 7. CPU time
 
