@@ -193,9 +193,12 @@ def ripple(args, header, netlist, workdir):
     span = RIPPLE_PERIODS / design.RIPPLE_HZ
     settings = design.chain("ripple")
     bound = settings["bound"]
+    # The clean run's window is a whole 32-period one, which holds the read span and
+    # averages the loop's wander of a few 1e-4 enough for the bound
     clean = first_code_run("10M", header, netlist, workdir,
                            lambda expected: loop.run_periods(design.START_ERROR,
-                                                             round(1.1 * span * expected), bound),
+                                                             max(meter.WINDOW, round(1.1 * span * expected)),
+                                                             bound),
                            name="clean", **settings)
     alignments = {f"align{round(share * 100)}": share * design.RIPPLE_HZ / clean.expected_hz
                   for share in RIPPLE_ALIGNMENTS}

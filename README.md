@@ -156,7 +156,7 @@ solvers are these (clipfll/design.py).
 | trim         | 0.1%                 | 0.01%      | default | 63                            |
 | accuracy_10m, accuracy_2m5 | 1.0%, 1.2% | 0.05%     | KLU     | 54                            |
 | supply       | 0.4 %/V over 0.18 V  | 0.01%      | default | 63 in the first segment       |
-| ripple       | 0.3%                 | 0.015%     | default | 50, with a 22-period read     |
+| ripple       | 0.3%                 | 0.015%     | default | 60                            |
 | stability    | 20% of the step      | 0.01%      | KLU     | 43 before the step            |
 
 A tail that is e at the window's first period and decays by r a period biases the 32-period mean by e A(r),
