@@ -15,7 +15,8 @@ finding below names the case that fails, its severity, the change made, and the 
 change. Findings R1 to R11 came from the first check of the plan, and C1 to C3 from a second one. S1 to S8
 came from a check of the first loop as built, with its netlists, its lock waveform, its block testbench figures
 and its measured CPU time. T1 to T7 came from a check of the loop on the extracted front end, with a clean-clone
-CI run measured and loop runs at tt, slow and the fs and sf device corners.
+CI run measured and loop runs at tt, slow and the fs and sf device corners. U1 to U4 came from a check of the CI
+run with every row, its CPU sampled by testbench.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +228,8 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        fast, and the two ripple phases were five output periods apart, the same alignment with the sign
        flipped.
      - bench
-     - Open. Running supply, ripple and stability at the trim's first code, with four ripple alignments a
-       quarter output period apart, waits for loop runs that start near lock at every corner (design note
-       "Loop: shorter runs at L near 0.25 failed at slow").
+     - Supply, ripple and stability run at the trim's first code. The ripple testbench reads four alignments a
+       quarter output period apart, each over two whole ripple periods by time, and reports the worst.
      - supply_ripple, loop_stability_10m and loop_stability_2m5 rows
    * - T4
      - At slow the trimmed loop locks with VCTRL near 0.42 V, where the OTA's held input error rises steeply
@@ -253,12 +253,10 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
        took 88 minutes. The loop gain of 0.15 to 0.22 left a slow pole near 0.8 a period, and the meter waited
        for two eight-period means to agree to 0.01%.
      - major
-     - In part. The meter opens its window from a bound on the tail's bias that counts the loop's wander as
-       noise, the trim's first code is searched on the front end so that every run starts near lock, runs
-       are planned at a decay of 0.88 a period (63 periods near lock), and the supply testbench is one
-       stepped run. With accuracy_2m5 and the mismatch samples in it, the `.ci/run` of commit 8bde987 still
-       ran past 120 minutes, so the switch stays. L is not centred (design note "Loop: shorter runs at L
-       near 0.25 failed at slow").
+     - The meter opens its window from a bound on the tail's bias that counts the loop's wander as noise, the
+       trim's first code is searched on the front end so that every run starts near lock, and the supply
+       testbench is one stepped run. The switch is removed (U2). L is not centred (design note "Loop: shorter
+       runs at L near 0.25 failed at slow").
      - tests/test_meter.py; signoff/pending (loop_cpu_budget, loop_gain_centred, ripple_one_run)
    * - T7
      - The fine span is 0.90 of the coarse step from 31 to 32 and the largest fine step is 0.109% of C0, both
@@ -267,6 +265,35 @@ CI run measured and loop runs at tt, slow and the fs and sf device corners.
      - Open. Moving the switched node to the plate with the smaller parasitic is a layout change still to be
        made (doc/frontend_layout.md), and the trim still stops after two or three loop runs.
      - frontend_trim testbench, trim_10m row
+   * - U1
+     - The ripple shift is one-signed (-0.156% to -0.526% over four alignments at slow), so some block
+       rectifies the supply edges.
+     - major
+     - Open. The decomposition block by block at slow's worst alignment waits until every part of the
+       specification is built.
+     - supply_ripple row; signoff/pending
+   * - U2
+     - The cost of the runs decided which rows CI could sign off. Every run read its row to 0.01% with the
+       default solver, and the ripple, supply and lock testbenches ran past their share of the CPU.
+     - major
+     - Each testbench reads its row to about a twentieth of its limit (never finer than 0.01%), and the
+       accuracy, stability, lock and typ testbenches run on KLU, one bound and one solver for each chain.
+       Probes within a quarter of the bound count as noise. The lock and typ decks are shorter. accuracy_2m5
+       and the mismatch samples run in every CI, with no switch (design note "Meter: a bound and a solver for
+       each testbench, and the probes that refused them").
+     - CI time and the CPU of each testbench, printed by .ci/run and given in the README
+   * - U3
+     - With the OTA's tail from a replica of the VCO's control unit, the OTA has almost no tail above the lock
+       point, and a coarse step at fast on 2.5 MHz became a slew-limited swing.
+     - major
+     - Open. A minimum tail beside the replica, keeping the held error at the lock point within 1 mV.
+     - loop_stability rows, crossings, supply_sensitivity; signoff/pending integrator_held_error
+   * - U4
+     - A stop that acts on EN alone leaves the phase flops to the operating point at power-up and in a
+       simulation.
+     - moderate
+     - Open. A late enable that alone clears the flops and clamps VCTRL, with EN only stopping the counter.
+     - transitions testbench at tt and slow; signoff/pending phase_gen_clean_stop
 
 2. Block testbench figures
 ==========================
