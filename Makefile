@@ -39,7 +39,7 @@ typ: build
 
 # Every row at tt, slow and fast, with the mismatch samples
 corners: build
-	signoff run $(CONFIG)
+	CLIPFLL_FULL=1 signoff run $(CONFIG)
 
 trim: build
 	@case "$(RANGE)" in \

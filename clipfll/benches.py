@@ -26,10 +26,21 @@ SUPPLY_STEP_ERROR = 0.03
 RIPPLE_ALIGNMENTS = (0.0, 0.25, 0.5, 0.75)
 RIPPLE_PERIODS = 2
 
+# Runs beyond CI's time
+# With the 2.5 MHz accuracy runs and the five mismatch samples, the whole
+# .ci/run of commit 9c86cab ran past CI's 120 minutes, because the 2.5 MHz
+# chain at fast took 101 minutes and the samples start last. They run only
+# where FULL_SWITCH is set (make corners sets it).
+FULL_SWITCH = "CLIPFLL_FULL"
+
 # Stability run
 STEP_TAIL_PERIODS = 30
 STEP_SPAN = 8
 STEP_DRIFT_SHARE = 0.05
+
+
+class NotRun(RuntimeError):
+    pass
 
 
 def worst_slope_pct_per_v(points):
@@ -81,6 +92,13 @@ def chained(trimmed, best, starter, vdd, temp, name):
 
 def accuracy(args, header, netlist, workdir):
     vdd, _ = corner()
+    if not os.environ.get(FULL_SWITCH):
+        if os.environ.get("SIGNOFF_SEED"):
+            raise NotRun(f"mismatch sample {os.environ['SIGNOFF_SEED']} not run: the samples run only with "
+                         f"{FULL_SWITCH}=1 (make corners), because CI's time does not hold them")
+        if args.range_name == "2M5":
+            raise NotRun(f"2.5 MHz accuracy not run: it runs only with {FULL_SWITCH}=1 (make corners), "
+                         "because CI's time does not hold it")
     target = design.TARGET_HZ[args.range_name]
     best, steps, trimmed, starter = trim.trim_on_transistors(args.range_name, workdir / "trim", header,
                                                              netlist, restore_tc=True, bench="accuracy")
@@ -202,7 +220,10 @@ def ripple(args, header, netlist, workdir):
                            name="clean", **settings)
     alignments = {f"align{round(share * 100)}": share * design.RIPPLE_HZ / clean.expected_hz
                   for share in RIPPLE_ALIGNMENTS}
-    runs = [clean] + [replace(clean, name=name, ripple_pp=design.RIPPLE_PP_V, ripple_phase=phase)
+    # A rippled run ends with the read span from the clean run's latest window start
+    rippled_periods = clean.periods - meter.WINDOW + round(1.1 * span * clean.expected_hz) + 2
+    runs = [clean] + [replace(clean, name=name, ripple_pp=design.RIPPLE_PP_V, ripple_phase=phase,
+                              periods=rippled_periods)
                       for name, phase in alignments.items()]
     traces = loop.side_by_side([lambda run=run: loop.trace(run, workdir, header, netlist)
                                 for run in runs])
@@ -349,7 +370,7 @@ def main(argv=None):
         header, netlist, workdir = trim.signoff_paths()
         benches[args.bench](args, header, netlist, workdir)
     except (loop.LoopError, trim.TrimError, meter.MeterError, raw.RawError, vco.VcoError,
-            frontend.BalanceError) as error:
+            frontend.BalanceError, NotRun) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0
