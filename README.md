@@ -38,43 +38,43 @@ as the cells' transistors. Both outputs are build files and are not committed.
 ## 2. Results
 
 The table below gives every row at the three sign-off corners. The figures come from one `.ci/run` of commit
-8bde987 on a clean clone with an empty HOME, which ran the loop rows with the front end from its extracted layout
-(labelled extracted core) and the other blocks from their schematics, on transistors in ngspice 45. That run did
-not end within the time of this work: it was read after 98 minutes, when the rows below had finished and the
-five mismatch samples and accuracy_2m5 at tt and fast were still running. Its lock testbench
-failed at tt and fast, because the meter of that commit read the record's scatter over the second half of an
-11 us lock transient; the lock figures below come from the post-processing of the fixed meter (commit 98edee6)
-on that run's own raw files. The front-end row comes from the `.ci/run` of commit 1631f2d.
+9c86cab on a clean clone with an empty HOME, which ran every row, accuracy_2m5 and the five mismatch samples
+included, with the loop rows on the extracted core (the front end from its extracted layout, the other blocks from
+their schematics) on transistors in ngspice 45. That run was stopped after 119 minutes with three mismatch samples
+still running, because it could not end within CI's 120 minutes (section 7), and fll_frontend.toml was not reached.
+The landed commit therefore runs accuracy_2m5 and the samples under `make corners` only (section 4). Its circuits
+and every testbench but ripple are those of commit 9c86cab. The front-end row comes from the `.ci/run` of commit
+1631f2d.
 
 | row                  | limit               | tt                    | slow (ss, -40 C, 1.62 V) | fast (ff, 125 C, 1.98 V) |
 |----------------------|---------------------|-----------------------|--------------------------|--------------------------|
-| typ_10m              | 9.5 to 10.5 MHz     | 9.953 MHz             |                          |                          |
+| typ_10m              | 9.5 to 10.5 MHz     | 9.952 MHz             |                          |                          |
 | typ_2m5              | 2.375 to 2.625 MHz  | 2.503 MHz             |                          |                          |
 | supply_current       | at most 90 uA       | 48.3 uA               |                          |                          |
 | trim_10m             | at most 0.1%        | 0.010%                |                          |                          |
-| lock_range           | 7.0 to 14.5 MHz     | 9.953 MHz             | 7.936 MHz                | 12.589 MHz               |
-| lock_time            | at most 15 us       | 4.19 us               | 4.00 us                  | 4.43 us                  |
-| accuracy_10m         | at most 1.0%        | 0.133% (-0.13%, +0.03%, +0.07%) | 0.427% (-0.43%, -0.22%, +0.03%) | 0.228% (-0.04%, +0.04%, -0.23%) |
-| accuracy_10m, flat TC estimate | none       | 4.18%                 | 4.37%                    | 4.27%                    |
-| accuracy_10m_stretch | at most 0.5%        | 0.133%                | 0.427%                   | 0.228%                   |
-| accuracy_2m5         | at most 1.2%        | not run in CI         | 0.279% (-0.21%, -0.28%, -0.01%) (a) | not run in CI  |
-| accuracy_10m_mismatch | at most 1.0%       | not run in CI         |                          |                          |
+| lock_range           | 7.0 to 14.5 MHz     | 9.953 MHz             | 7.936 MHz                | 12.588 MHz               |
+| lock_time            | at most 15 us       | 4.19 us               | 4.00 us                  | 4.35 us                  |
+| accuracy_10m         | at most 1.0%        | 0.128% (-0.13%, +0.06%, +0.11%) | 0.413% (-0.41%, -0.22%, +0.05%) | 0.217% (-0.03%, +0.04%, -0.22%) |
+| accuracy_10m, flat TC estimate | none       | 4.14%                 | 4.35%                    | 4.26%                    |
+| accuracy_10m_stretch | at most 0.5%        | 0.128%                | 0.413%                   | 0.217%                   |
+| accuracy_2m5         | at most 1.2%        | 0.159% (-0.04%, -0.02%, -0.16%) (a) | 0.277% (-0.21%, -0.28%, -0.01%) (a) | 0.283% (+0.01%, +0.00%, -0.28%) (a) |
+| accuracy_10m_mismatch | at most 1.0%       | 0.283% and 0.243% (samples 1 and 4) (a) |                |                          |
 | supply_sensitivity   | at most 0.4 %/V     | 0.549 %/V (not met)   | 1.371 %/V (not met)      | 0.416 %/V (not met)      |
-| supply_ripple        | at most 0.3%        | 0.247%                | 0.526% (not met)         | 0.338% (not met)         |
-| loop_stability_10m   | overshoot at most 20% | 1.65% (L 0.17)      | 3.13% (L 0.15)           | 3.09% (L 0.27)           |
-| loop_stability_2m5   | overshoot at most 20% | 0.82% (L 0.19)      | 5.25% (L 0.15)           | 0.96% (L 0.26)           |
+| supply_ripple        | at most 0.3%        | 0.247%                | 0.526% (not met)         | 0.341% (not met)         |
+| loop_stability_10m   | overshoot at most 20% | 2.03% (L 0.23)      | 4.34% (L 0.15)           | 5.68% (L 0.24)           |
+| loop_stability_2m5   | overshoot at most 20% | 0.91% (L 0.21)      | 4.06% (L 0.15)           | 2.38% (L 0.21)           |
 | frontend_drift_10m   | at most 1.0%        | 0.204%                | 0.078%                   | 0.376%                   |
 
 Every figure is on the extracted core except frontend_drift_10m, which is the extracted front end alone. The
 accuracy figures in parentheses are the signed errors at -40 C, 27 C and 125 C after the trim at 27 C and 1.8 V,
 at the corner's supply. The flat TC estimate is what the same trimmed part would read with the kit's res_xhigh_po,
 which ngspice runs flat in temperature (section 3); it is carried over from the front end's balance and is no
-loop run. The trims of the accuracy testbenches ended within 0.033% of 10 MHz in one or two loop runs (trim
-residues +0.032%, +0.002% and +0.027% at tt, slow and fast). The loop and stability figures are from the trim's
-first code, near 10 MHz at every corner, where the ripple now meets the same point of the loop's cycle (design
-note "Loop: read near 10 MHz at four alignments, the ripple row misses at slow and fast"). (a) ran in that
-`.ci/run` with accuracy_2m5 still in CI; the landed commit runs accuracy_2m5 and the mismatch samples only under
-`make corners` (section 4). The mismatch samples last ran at commit 163fba6, where they read 0.213% at worst.
+loop run. The trims of the accuracy testbenches ended in one to three loop runs with residues within 0.057% of the
+target. The supply, ripple and stability figures are from the trim's first code, near 10 MHz at every corner. The
+ripple row reads the worst of four alignments: -0.001%, +0.057%, -0.247% and +0.029% at tt, -0.156%, -0.526%,
+-0.249% and -0.290% at slow, and -0.102%, -0.064%, -0.341% and +0.058% at fast. (a) ran in that `.ci/run`; the
+landed commit runs accuracy_2m5 and the mismatch samples only under `make corners`. Samples 2, 3 and 5 had not
+finished when the run was stopped.
 
 The supply and ripple rows are not met. The front end alone gives 0.35 to 0.42 %/V in the lower half of the supply
 range at every corner, and the width of the discharge pulse at the switches adds about 0.5 %/V at slow (design
@@ -132,9 +132,10 @@ the run from the predicted start error, as described in section 6.
 | frontend_drift | command | front end alone, balance period at -40 C, 27 C and 125 C      |
 
 The row accuracy_10m_mismatch runs the accuracy testbench once for each of five fixed seeds at tt. signoff starts
-the samples after every other job, and each sample is a chain of a front-end balance search, one or two trim runs
-and two temperature runs side by side. Every row runs in every `signoff run`, CI's included, and no switch in the
-product decides what CI runs.
+the samples after every other job, and each sample is a chain of a front-end balance search, one to three trim
+runs and two temperature runs side by side. With those samples and accuracy_2m5 in it, the `.ci/run` of commit
+9c86cab could not end within CI's 120 minutes (section 7), so both run only when CLIPFLL_FULL is set, as `make
+corners` sets it. In CI they exit with that reason, and their rows stand in signoff/pending.
 
 ### 4.1 Frequency meter
 
@@ -151,12 +152,12 @@ solvers are these (clipfll/design.py).
 
 | testbench    | row's limit          | bias bound | solver  | periods from a start 0.6% off |
 |--------------|----------------------|------------|---------|-------------------------------|
-| typ          | 5% about 10 MHz      | 0.25%      | KLU     | 54                            |
+| typ          | 5% about 10 MHz      | 0.25%      | KLU     | 6 us and 24 us decks          |
 | lock         | 0.5% lock tolerance  | 0.025%     | KLU     | one 9.5 us deck               |
 | trim         | 0.1%                 | 0.01%      | default | 63                            |
 | accuracy_10m, accuracy_2m5 | 1.0%, 1.2% | 0.05%     | KLU     | 54                            |
 | supply       | 0.4 %/V over 0.18 V  | 0.01%      | default | 63 in the first segment       |
-| ripple       | 0.3%                 | 0.015%     | default | 60                            |
+| ripple       | 0.3%                 | 0.015%     | default | 60 clean, 52 rippled          |
 | stability    | 20% of the step      | 0.01%      | KLU     | 43 before the step            |
 
 A tail that is e at the window's first period and decays by r a period biases the 32-period mean by e A(r),
@@ -164,10 +165,14 @@ with A(r) = (1 - r^32) / (32 (1 - r)), about e / (32 (1 - r)). The tail itself i
 means of the three runs of six periods just before the window, each taken as its offset from the window's own
 mean. The nearest probe is offset by e (C(r) - A(r)), with C(r) = (r^-6 - 1) / (6 (1 - r)), so the bias is at most
 that offset times A(r) / (C(r) - A(r)). The decay r is solved from the ratio of neighbouring probes and is never
-taken below 0.75. Probes within twice the record's scatter count as noise, at the scatter's size. Probes that
-stand clear of it but do not fall towards the window with one sign read as r = 1, and no window opens there. The
-scatter is the rms of six-period means about a straight line over the second half of the record, which holds the
-period jitter and the loop's own slow wander of a few 1e-4 but not a slow tail. A record that scatters by more
+taken below 0.75. Probes within twice the record's scatter, or within a quarter of the bound, count as noise at
+that level. Probes that stand clear of it but do not fall towards the window with one sign read as r = 1, and no
+window opens there. The scatter is the rms of six-period means about a straight line over the second half of the
+record, which holds the period jitter and the loop's own slow wander of a few 1e-4 but not a slow tail. In a short
+record the line takes up part of that wander, so the quarter of the bound keeps a wander or a small overshoot of
+the other sign from refusing the window (design note "Meter: a bound and a solver for each testbench, and the
+probes that refused them"). A tail decaying by 0.99 a period could hide below it and bias the mean by 1.2 times the
+bound, while the loop's own slow pole decays by less than 0.9. A record that scatters by more
 than 5e-4 is no settled loop and fails.
 
 The meter refuses a missing, truncated or garbled raw file, a missing signal, a record that never settles and
@@ -224,28 +229,30 @@ state.
 
 ## 7. CPU time
 
-Each ngspice run uses one thread, and signoff runs eight testbench jobs at once on the eight cores of this machine.
-Near lock a 10 MHz loop period costs about 5.3 s of CPU with the extracted front end (1.5 us decks at tt with
-`rusage all`, 9,595 timepoints and 37,953 Newton iterations), against about 4.8 s for the netlist of commit 4c9b1f4
-in the same decks. The extracted front end costs about 10% more per iteration, and the TC-restored res_xhigh_po
-copy of the temperature testbenches about 24% more. The wall times below are from the `.ci/run` of commit 1631f2d,
-in which up to ten ngspice runs of CI and two or three of a 2.5 MHz accuracy chain outside CI shared the eight cores.
+Each ngspice run uses one thread, and signoff runs eight testbench jobs at once on the eight cores of this machine,
+while a testbench runs its own loop runs side by side. .ci/run samples the CPU of every ngspice run every 2 s
+(tools/cpu_sample.py) and prints the sum for each testbench and corner, which misses at most the last 2 s of each
+run. The table gives those sums from the clean-clone `.ci/run` of commit 9c86cab, which ran every row, beside the
+budget of the plan (architecture, section 7). That run shared the eight cores with one or two block or
+transitions runs outside CI for most of its length, which slowed its jobs but not their CPU, and it was stopped
+after 119 minutes with three of the five mismatch samples still running.
 
-| testbench     | runs at each corner                                  | wall time of one job     |
-|---------------|------------------------------------------------------|--------------------------|
-| typ           | one deck, both ranges                                | about 21 min             |
-| lock          | one 11 us deck                                       | 15 min to 18 min         |
-| trim          | front-end balance, three loop runs                   | about 17 min             |
-| accuracy_10m  | front-end balance, two trim runs (three at slow), two or three temperature runs side by side, six front-end balances for the flat-TC estimate | 46 min to 48 min, 76 min at slow |
-| accuracy_2m5  | the same on the 2.5 MHz range                        | not run in CI            |
-| supply        | two trim runs, two supply runs side by side          | 57 min to 58 min         |
-| ripple        | three runs side by side                              | 19 min to 29 min         |
-| stability     | both ranges side by side                             | 31 min to 37 min         |
-| frontend_drift | three balances side by side                         | about 1 min              |
+| testbench             | tt       | slow     | fast     | sum       | budget   |
+|-----------------------|----------|----------|----------|-----------|----------|
+| typ                   | 684 s    |          |          | 684 s     | 800 s    |
+| trim                  | 876 s    |          |          | 876 s     | 700 s    |
+| lock                  | 620 s    | 549 s    | 698 s    | 1,868 s   | 2,000 s  |
+| accuracy_10m          | 1,096 s  | 2,092 s  | 2,587 s  | 5,775 s   | 4,500 s  |
+| accuracy_2m5          | 3,162 s  | 3,899 s  | 4,977 s  | 12,038 s  | 5,500 s  |
+| accuracy_10m_mismatch | 7,866 s (two samples ended, three stopped) | | | 7,866 s | 4,000 s |
+| supply                | 2,147 s  | 2,260 s  | 2,109 s  | 6,516 s   | 4,500 s  |
+| ripple                | 3,173 s  | 4,016 s  | 3,076 s  | 10,265 s  | 6,000 s  |
+| stability             | 1,280 s  | 1,314 s  | 1,315 s  | 3,908 s   | 3,000 s  |
+| findings testbenches  |          |          |          | 1,157 s   | 1,000 s  |
+| whole run             |          |          |          | 50,953 s  | 35,000 s |
 
-The whole `.ci/run` of that commit took 88 minutes. Since then every run starts near lock from the trim's first
-code, runs are planned from the meter's window rule, and the supply testbench is one stepped run. In the `.ci/run`
-of commit 8bde987, with accuracy_2m5 and the mismatch samples in it, the jobs other than the samples had used
-about 37,000 s of CPU after 84 minutes (accuracy_2m5 8,300 s, accuracy_10m at the three corners 7,600 s, ripple
-7,100 s, supply 5,000 s, lock 2,800 s), and the samples started only then. CI aims at 30 minutes, and the loop
-rows cannot meet that on transistors, so the aim stays in signoff/pending with the measured time.
+The longest chain sets the time. accuracy_2m5 at fast took 101 minutes of wall time for three trim runs, one
+continued temperature run and its other runs, since each of its processes had about 45% of a core among some
+seventeen runnable ngspice runs. Without accuracy_2m5 and the samples the same run had used about 31,000 s. CI aims
+at 30 minutes, and the loop rows cannot meet that on transistors, so the aim stays in signoff/pending with the
+measured time.
