@@ -213,15 +213,17 @@ def ripple(args, header, netlist, workdir):
     bound = settings["bound"]
     # The clean run's window is a whole 32-period one, which holds the read span and
     # averages the loop's wander of a few 1e-4 enough for the bound
+    def read_periods(expected):
+        return round(1.1 * span * expected)
+
     clean = first_code_run("10M", header, netlist, workdir,
                            lambda expected: loop.run_periods(design.START_ERROR,
-                                                             max(meter.WINDOW, round(1.1 * span * expected)),
-                                                             bound),
+                                                             max(meter.WINDOW, read_periods(expected)), bound),
                            name="clean", **settings)
     alignments = {f"align{round(share * 100)}": share * design.RIPPLE_HZ / clean.expected_hz
                   for share in RIPPLE_ALIGNMENTS}
     # A rippled run ends with the read span from the clean run's latest window start
-    rippled_periods = clean.periods - meter.WINDOW + round(1.1 * span * clean.expected_hz) + 2
+    rippled_periods = clean.periods - meter.WINDOW + read_periods(clean.expected_hz) + 2
     runs = [clean] + [replace(clean, name=name, ripple_pp=design.RIPPLE_PP_V, ripple_phase=phase,
                               periods=rippled_periods)
                       for name, phase in alignments.items()]
